@@ -1,0 +1,50 @@
+`timescale 1ns / 1ps
+
+module vtc_model (
+  input  logic vtc_reset,
+  input  int   sig_delay_ps,  // negative: no edge in this conversion
+  input  int   ref_delay_ps,
+  output logic sig_done,
+  output logic ref_done
+);
+
+  int ramp = 0;
+
+  initial begin
+    sig_done = 1'b0;
+    ref_done = 1'b0;
+  end
+
+  // PRECHARGE
+
+  always @(posedge vtc_reset) begin
+    ramp++;
+    sig_done = 1'b0;
+    ref_done = 1'b0;
+  end
+
+  // CONVERSION
+
+  // Every edge carries the ramp number it was armed on, so an edge that
+  // outlives its conversion never lands in the next one.
+  always @(negedge vtc_reset) begin
+    ramp++;
+    fork
+      trip(ramp, sig_delay_ps, 1'b1);
+      trip(ramp, ref_delay_ps, 1'b0);
+    join_none
+  end
+
+  task automatic trip(input int armed, input int delay_ps, input bit signal_channel);
+    if (delay_ps >= 0) begin
+      #(delay_ps / 1000.0);
+      if (armed == ramp && vtc_reset === 1'b0) begin
+        if (signal_channel)
+          sig_done = 1'b1;
+        else
+          ref_done = 1'b1;
+      end
+    end
+  endtask
+
+endmodule

@@ -1,0 +1,88 @@
+hulwake bias start-up and settling
+
+.include ../build/netlist/bias.spice
+.include startup_loads.spice
+
+.param vdd=1.8
+.param zero_state=0
+.param vstart={zero_state*vdd}
+
+* SUPPLY
+Vsupply supply 0 DC {vdd} PWL(0 {vstart} 10u {vdd})
+Rsupply supply vdda 5
+
+* BIAS AND ITS CLIENTS
+xbias vdda 0 ib_env ib_gain ib_vtc vtrip bias
+xloads vdda 0 ib_env ib_gain ib_vtc vtrip startup_loads
+
+* ZERO-CURRENT STATE
+* The ramp run keeps zero_state=0, so these are the 0 V that it starts from anyway.
+.ic v(vdda)={vstart} v(xbias.pbias)={vstart} v(xbias.nbias)=0 v(xbias.ncas)=0
+
+* PROBES
+.save @m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbias.xmstart_load.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmstart_inject.msky130_fd_pr__pfet_01v8[id]
+
+.control
+set num_threads=1
+
+let tstop = 300u
+let ramp = 10u
+let band = 0.01
+
+* AFTER A 10 US RAMP
+op
+let iref = abs(@m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id])
+set iref_ramp = $&iref
+tran 0.1u $&tstop 0 0.1u
+let iref = $iref_ramp
+let ivtc = abs(@m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id])
+let istart = abs(@m.xbias.xmstart_load.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmstart_inject.msky130_fd_pr__pfet_01v8[id])
+let outside = abs(ivtc - iref) gt band*iref
+let last = length(time) - 1
+let settle = vecmax(time*outside) - ramp
+if settle lt 0
+  let settle = 0
+end
+if iref lt 10n or time[last] lt 0.999*tstop or outside[last] gt 0
+  let settle = tstop
+end
+set settle_ramp = $&settle
+let startup = istart[last]
+set startup_ramp = $&startup
+
+* FROM THE ZERO-CURRENT STATE
+* The reference is solved again after the reset, because plain ngspice draws mismatch anew there.
+alterparam zero_state=1
+reset
+op
+let iref = abs(@m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id])
+set iref_zero = $&iref
+tran 0.1u $&tstop 0 0.1u uic
+let iref = $iref_zero
+let ivtc = abs(@m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id])
+let istart = abs(@m.xbias.xmstart_load.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmstart_inject.msky130_fd_pr__pfet_01v8[id])
+let outside = abs(ivtc - iref) gt band*iref
+let last = length(time) - 1
+let settle = vecmax(time*outside)
+if iref lt 10n or time[last] lt 0.999*tstop or outside[last] gt 0
+  let settle = tstop
+end
+
+* FIGURES
+let settle_ramp_us = 1e6*$settle_ramp
+let settle_zero_us = 1e6*settle
+let settle_us = settle_zero_us
+if settle_ramp_us gt settle_zero_us
+  let settle_us = settle_ramp_us
+end
+let iref_na = 1e9*$iref_ramp
+let startup_zero = istart[last]
+let startup_na = 1e9*startup_zero
+if $startup_ramp gt startup_zero
+  let startup_na = 1e9*$startup_ramp
+end
+print settle_us settle_ramp_us settle_zero_us iref_na startup_na
+.endc
+
+.end

@@ -1,7 +1,10 @@
 hulwake bias start-up and settling
 
 .include ../build/netlist/bias.spice
-.include startup_loads.spice
+.include ../build/netlist/envdet.spice
+.include ../build/netlist/gain.spice
+.include ../build/netlist/tmux.spice
+.include ../build/netlist/vtc.spice
 
 .param vdd=1.8
 .param zero_state=0
@@ -13,7 +16,21 @@ Rsupply supply vdda 5
 
 * BIAS AND ITS CLIENTS
 xbias vdda 0 ib_env ib_gain ib_vtc vtrip bias
-xloads vdda 0 ib_env ib_gain ib_vtc vtrip startup_loads
+xenvdet vdda 0 rf_in ib_env det_p det_n envdet
+xgain vdda 0 ib_gain det_p det_n gain_p gain_n gain
+xtmux vdda 0 test_sel gain_p gain_n test_in body_sig body_ref tmux
+xvtc vdda 0 ib_vtc vtrip vtc_reset body_sig body_ref sig_done ref_done vtc
+Rrf rf_in 0 50
+Rtest test_in 0 1k
+Rsel test_sel 0 10k
+* VTC held in reset, its precharge on, as at every frame start
+Rreset vtc_reset vdda 10k
+Csig sig_done 0 5f
+Cref ref_done 0 5f
+cw_ib_env ib_env 0 15f
+cw_ib_gain ib_gain 0 15f
+cw_ib_vtc ib_vtc 0 25f
+cw_vtrip vtrip 0 25f
 
 * ZERO-CURRENT STATE
 * The ramp run keeps zero_state=0, so these are the 0 V that it starts from anyway.

@@ -24,6 +24,7 @@ module hulwake_logic #(
   localparam logic [FRAME_BITS-1:0] LAST_CLOCK  = FRAME_BITS'(FRAME_CLOCKS - 1);
   localparam logic [FRAME_BITS-1:0] RESET_END   = FRAME_BITS'(RESET_CLOCKS);
   localparam logic [FRAME_BITS-1:0] COUNT_START = FRAME_BITS'(RESET_CLOCKS + 1);
+  localparam logic [FRAME_BITS-1:0] ARM_START   = FRAME_BITS'(RESET_CLOCKS + 3);  // first sample that the synchronisers took after the release
 
   // RESET SYNCHRONISER
 
@@ -84,12 +85,15 @@ module hulwake_logic #(
   // test_sel moves at the first clock of a frame, inside the precharge, and
   // the next two frame results are held because the p-wells are still moving.
   logic [1:0] hold_frames;
+  logic       mode_change;
+
+  assign mode_change = (frame == '0) && (mode_sync[1] != test_sel);
 
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
       test_sel    <= 1'b0;
       hold_frames <= '0;
-    end else if (frame == '0 && mode_sync[1] != test_sel) begin
+    end else if (mode_change) begin
       test_sel    <= mode_sync[1];
       hold_frames <= 2'd2;
     end else if (frame_end && hold_frames != '0) begin
@@ -99,30 +103,45 @@ module hulwake_logic #(
 
   // DIFFERENCE COUNTER
 
+  // A channel arms on a low sample taken after the release, and its edge is
+  // the next rise. A done line still high from the last frame, or stuck,
+  // then arms nothing instead of starting the count at the release.
   logic [8:0] counter;
+  logic       sig_armed;
+  logic       ref_armed;
   logic       sig_seen;
   logic       ref_seen;
+  logic       arming;
   logic       count_up;
   logic       count_down;
 
   // The step is added rather than chosen in an if, so an unknown flag
   // reaches the count in simulation instead of being read as false.
-  assign count_up   = sig_seen && !ref_seen && (counter != '1);
-  assign count_down = ref_seen && !sig_seen && (counter != '0);
+  // Nothing is counted until both channels have armed, so a done line that
+  // never falls leaves the frame at the preset instead of a full count.
+  assign count_up   = sig_armed && ref_armed && sig_seen && !ref_seen && (counter != '1);
+  assign count_down = sig_armed && ref_armed && ref_seen && !sig_seen && (counter != '0);
+  assign arming     = (frame >= ARM_START);
 
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
-      counter  <= PRESET;
-      sig_seen <= 1'b0;
-      ref_seen <= 1'b0;
+      counter   <= PRESET;
+      sig_armed <= 1'b0;
+      ref_armed <= 1'b0;
+      sig_seen  <= 1'b0;
+      ref_seen  <= 1'b0;
     end else if (frame_end) begin
-      counter  <= PRESET;
-      sig_seen <= 1'b0;
-      ref_seen <= 1'b0;
+      counter   <= PRESET;
+      sig_armed <= 1'b0;
+      ref_armed <= 1'b0;
+      sig_seen  <= 1'b0;
+      ref_seen  <= 1'b0;
     end else if (converting) begin
-      sig_seen <= sig_seen || sig_sync[1];
-      ref_seen <= ref_seen || ref_sync[1];
-      counter  <= counter + {8'd0, count_up} - {8'd0, count_down};
+      sig_armed <= sig_armed || (arming && !sig_sync[1]);
+      ref_armed <= ref_armed || (arming && !ref_sync[1]);
+      sig_seen  <= sig_seen || (sig_armed && sig_sync[1]);
+      ref_seen  <= ref_seen || (ref_armed && ref_sync[1]);
+      counter   <= counter + {8'd0, count_up} - {8'd0, count_down};
     end
   end
 
@@ -139,7 +158,9 @@ module hulwake_logic #(
       valid <= 1'b0;
     end else begin
       valid <= publish;
-      if (publish) begin
+      if (mode_change) begin
+        wake <= 1'b0;  // a tester level is never carried into normal operation
+      end else if (publish) begin
         count <= counter;
         wake  <= (counter >= threshold);
       end

@@ -1,4 +1,4 @@
-hulwake whole path from the coil, 100 mV and 10 mV carriers, logic by d_cosim
+hulwake whole path from the coil: 100 mV carrier, field off, 10 mV carrier, logic by d_cosim
 
 .include ../spice/hulwake_analog.spice
 .include ../build/netlist/bias.spice
@@ -7,131 +7,163 @@ hulwake whole path from the coil, 100 mV and 10 mV carriers, logic by d_cosim
 .include ../build/netlist/tmux.spice
 .include ../build/netlist/vtc.spice
 
-.param vdd=1.8 vccd=1.8
-* The carrier starts 4 us after the second conversion starts (frame 1 begins near 20.3 us).
-.param ton=24.8u window=62u
+.param vdd=1.8
+
+* FRAME TIMING
+* rst_n is released at 0.2 us, so frame k starts at 0.3125 us + k*20 us and
+* converts from 0.5 us later. The digital timing is the same at every corner.
+.param tframe0=0.3125u tframe=20u tconvert={tframe0+0.5u}
+
+* CARRIER SCHEDULE
+* phase: start of each carrier after its frame's conversion start, the
+* slowest of the recorded sweep at tt. The 100 mV carrier starts in frame 1
+* and is given 56 us to set wake. After it is removed, three frames pass with
+* no field, and the 10 mV carrier starts at the same phase for 62 us.
+.param phase=3.1u
+.param ton_hi={tconvert+tframe+phase} ton_off={ton_hi+3*tframe} ton_lo={ton_hi+6*tframe}
+.param set_window=56u clear_window=62u tstop={ton_lo+clear_window}
+
+* COIL
+* Series L and R with Q = 20 at 13.56 MHz, tuned by Ctune. EMF of 5.170 mV
+* and 0.5172 mV give 100 mV and 10 mV peak at rf_in with the IP's load.
 .param fcarrier=13.56meg lcoil=1u rcoil=4.26 ctune=137.5p
-* EMF for 100 mV and 10 mV peak at rf_in with Q = 20
-.param emf_hi=5.03m emf_lo=0.503m
+.param emf_hi=5.170m emf_lo=0.5172m
 
 * SUPPLIES
-Vdda_hi sup_hi 0 PWL(0 0 2u {vdd})
-Rdda_hi sup_hi vdda_hi 2
-Cdda_hi vdda_hi 0 100p
-Vdda_lo sup_lo 0 PWL(0 0 2u {vdd})
-Rdda_lo sup_lo vdda_lo 2
-Cdda_lo vdda_lo 0 100p
-Vccd vccd 0 PWL(0 0 2u {vccd})
+Vdda sup_a 0 PWL(0 0 2u {vdd})
+Rdda sup_a vdda 2
+Cdda vdda 0 100p
+Vccd sup_d 0 PWL(0 0 2u {vdd})
+Rccd sup_d vccd 2
+Cccd vccd 0 100p
 
-* COIL AND TUNING
-Vemf_hi emf_hi 0 SIN(0 {emf_hi} {fcarrier} {ton})
-Lcoil_hi emf_hi coil_hi {lcoil}
-Rcoil_hi coil_hi rf_hi {rcoil}
-Ctune_hi rf_hi 0 {ctune}
-Vemf_lo emf_lo 0 SIN(0 {emf_lo} {fcarrier} {ton})
-Lcoil_lo emf_lo coil_lo {lcoil}
-Rcoil_lo coil_lo rf_lo {rcoil}
-Ctune_lo rf_lo 0 {ctune}
+* FIELD
+Venvelope envelope 0 PWL(0 0 {ton_hi} 0 {ton_hi+1n} {emf_hi} {ton_off} {emf_hi} {ton_off+1n} 0
++ {ton_lo} 0 {ton_lo+1n} {emf_lo})
+Bemf emf 0 V=v(envelope)*sin(6.283185307*{fcarrier}*time)
+Lcoil emf coil {lcoil}
+Rcoil coil rf_in {rcoil}
+Ctune rf_in 0 {ctune}
 
 * TESTER PAD, PARKED
-Rpad_hi test_hi pad_hi 1k
-Cpad_hi pad_hi 0 1p
-Vpad_hi test_hi 0 0
-Rpad_lo test_lo pad_lo 1k
-Cpad_lo pad_lo 0 1p
-Vpad_lo test_lo 0 0
+Vtester tester 0 0
+Rpad tester pad 1k
+Cpad pad 0 1p
 
-* ANALOG PATHS
-xpath_hi vdda_hi 0 rf_hi pad_hi sel_hi reset_hi sig_hi ref_hi hulwake_analog
-xpath_lo vdda_lo 0 rf_lo pad_lo sel_lo reset_lo sig_lo ref_lo hulwake_analog
+* ANALOG PATH
+xpath vdda 0 rf_in pad test_sel vtc_reset sig_done ref_done hulwake_analog
 
-* LOGIC INTERFACE CELLS ON VCCD
-xdrv_reset_hi reset_dig_hi 0 0 vccd vccd reset_hi sky130_fd_sc_hd__buf_1
-xdrv_sel_hi sel_dig_hi 0 0 vccd vccd sel_hi sky130_fd_sc_hd__buf_1
-xrcv_sig_hi sig_hi 0 0 vccd vccd sig_in_hi sky130_fd_sc_hd__buf_1
-xrcv_ref_hi ref_hi 0 0 vccd vccd ref_in_hi sky130_fd_sc_hd__buf_1
-xdrv_reset_lo reset_dig_lo 0 0 vccd vccd reset_lo sky130_fd_sc_hd__buf_1
-xdrv_sel_lo sel_dig_lo 0 0 vccd vccd sel_lo sky130_fd_sc_hd__buf_1
-xrcv_sig_lo sig_lo 0 0 vccd vccd sig_in_lo sky130_fd_sc_hd__buf_1
-xrcv_ref_lo ref_lo 0 0 vccd vccd ref_in_lo sky130_fd_sc_hd__buf_1
+* LOGIC INTERFACE CELLS
+xdrive_reset reset_dig 0 0 vccd vccd vtc_reset sky130_fd_sc_hd__buf_1
+xdrive_sel sel_dig 0 0 vccd vccd test_sel sky130_fd_sc_hd__buf_1
+xsense_sig sig_done 0 0 vccd vccd sig_in sky130_fd_sc_hd__buf_1
+xsense_ref ref_done 0 0 vccd vccd ref_in sky130_fd_sc_hd__buf_1
 
-* CLOCK, RESET, MODE AND THRESHOLD 48 (32 for no field, plus 16)
-Vclk clk 0 PULSE(0 {vccd} 0 2n 2n 29.25n 62.5n)
-Vrst rstn 0 PWL(0 0 200n 0 202n {vccd})
-Vlo lo 0 0
-Vhi hi 0 {vccd}
+* CLOCK, RESET, MODE AND THRESHOLD 48
+* The clock comes from the bench with 2 ns edges through 50 Ohm.
+Vclk clk_src 0 PULSE(0 {vdd} 0 2n 2n 29.25n 62.5n)
+Rclk clk_src clk 50
+Cclk clk 0 5f
+Vrst rstn 0 PWL(0 0 200n 0 202n {vdd})
+Vlow low 0 0
+Vhigh high 0 {vdd}
 
-.model to_dig adc_bridge(in_low=0.9 in_high=0.9)
-.model to_ana dac_bridge(out_low=0 out_high={vccd} out_undef=0.9 t_rise=1n t_fall=1n)
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hulwake_cosim.vvp"]
 
-abridge_hi [clk rstn lo sig_in_hi ref_in_hi lo lo lo hi hi lo lo lo lo] [dclk_hi drst_hi dmode_hi dsig_hi dref_hi th8_hi th7_hi th6_hi th5_hi th4_hi th3_hi th2_hi th1_hi th0_hi] to_dig
-alogic_hi [th8_hi th7_hi th6_hi th5_hi th4_hi th3_hi th2_hi th1_hi th0_hi dref_hi dsig_hi dmode_hi drst_hi dclk_hi] [c8_hi c7_hi c6_hi c5_hi c4_hi c3_hi c2_hi c1_hi c0_hi dwake_hi dvalid_hi dsel_hi dreset_hi] logic
-aout_hi [dreset_hi dsel_hi dvalid_hi dwake_hi c0_hi c1_hi c2_hi c3_hi c4_hi c5_hi c6_hi c7_hi c8_hi] [reset_dig_hi sel_dig_hi valid_hi wake_hi q0_hi q1_hi q2_hi q3_hi q4_hi q5_hi q6_hi q7_hi q8_hi] to_ana
-
-abridge_lo [clk rstn lo sig_in_lo ref_in_lo lo lo lo hi hi lo lo lo lo] [dclk_lo drst_lo dmode_lo dsig_lo dref_lo th8_lo th7_lo th6_lo th5_lo th4_lo th3_lo th2_lo th1_lo th0_lo] to_dig
-alogic_lo [th8_lo th7_lo th6_lo th5_lo th4_lo th3_lo th2_lo th1_lo th0_lo dref_lo dsig_lo dmode_lo drst_lo dclk_lo] [c8_lo c7_lo c6_lo c5_lo c4_lo c3_lo c2_lo c1_lo c0_lo dwake_lo dvalid_lo dsel_lo dreset_lo] logic
-aout_lo [dreset_lo dsel_lo dvalid_lo dwake_lo c0_lo c1_lo c2_lo c3_lo c4_lo c5_lo c6_lo c7_lo c8_lo] [reset_dig_lo sel_dig_lo valid_lo wake_lo q0_lo q1_lo q2_lo q3_lo q4_lo q5_lo q6_lo q7_lo q8_lo] to_ana
+* threshold[8:0] = 0 0 0 1 1 0 0 0 0
+abridge [clk rstn low sig_in ref_in low low low high high low low low low]
++ [dclk drst dmode dsig dref th8 th7 th6 th5 th4 th3 th2 th1 th0] to_digital
+alogic [th8 th7 th6 th5 th4 th3 th2 th1 th0 dref dsig dmode drst dclk]
++ [c8 c7 c6 c5 c4 c3 c2 c1 c0 dwake dvalid dsel dreset] logic
+aout [dreset dsel dvalid dwake c0 c1 c2 c3 c4 c5 c6 c7 c8]
++ [reset_dig sel_dig valid wake q0 q1 q2 q3 q4 q5 q6 q7 q8] to_analog
 
 * COUNT READ-BACK
-Bcount_hi count_hi 0 V=(v(q0_hi)+2*v(q1_hi)+4*v(q2_hi)+8*v(q3_hi)+16*v(q4_hi)+32*v(q5_hi)+64*v(q6_hi)+128*v(q7_hi)+256*v(q8_hi))/{vccd}
-Bcount_lo count_lo 0 V=(v(q0_lo)+2*v(q1_lo)+4*v(q2_lo)+8*v(q3_lo)+16*v(q4_lo)+32*v(q5_lo)+64*v(q6_lo)+128*v(q7_lo)+256*v(q8_lo))/{vccd}
+Bcount count 0 V=(v(q0)+2*v(q1)+4*v(q2)+8*v(q3)+16*v(q4)+32*v(q5)+64*v(q6)+128*v(q7)+256*v(q8))/{vdd}
 
-.save v(wake_hi) v(wake_lo) v(valid_hi) v(valid_lo) v(count_hi) v(count_lo) v(rf_hi) v(rf_lo)
-.save v(xpath_hi.det_p) v(xpath_hi.det_n) v(xpath_lo.det_p) v(xpath_lo.det_n) i(Vdda_hi)
+* VALUES FOR THE CONTROL BLOCK
+.csparam vdd={vdd} tframe0={tframe0} tframe={tframe} ton_hi={ton_hi} ton_off={ton_off} ton_lo={ton_lo}
+.csparam set_window={set_window} clear_window={clear_window} tstop={tstop}
+
+.save v(wake) v(valid) v(count) v(rf_in) v(vtc_reset) v(sig_done) v(ref_done) i(Vdda)
+.save v(xpath.det_p) v(xpath.det_n) v(xpath.gain_p) v(xpath.gain_n)
 
 .control
 set num_threads=1
-tran 4n 86.8u 0 4n
+tran 4n $&tstop 0 4n
 
-* CARRIER AT RF_IN
-meas tran rf_peak_hi_v max v(rf_hi) from=30u to=32u
-meas tran rf_peak_lo_v max v(rf_lo) from=30u to=32u
-let rf_peak_hi_mv = 1e3*rf_peak_hi_v
-let rf_peak_lo_mv = 1e3*rf_peak_lo_v
+let half = vdd/2
+let hi_from = ton_off - 2u
+let lo_from = tstop - 2u
+let hi_settled = ton_off - 6u
+let lo_settled = tstop - 6u
+let zero_settled = ton_hi - 6u
 
-* DETECTOR DIFFERENCE, SETTLED
-meas tran det_hi_v avg v(xpath_hi.det_p,xpath_hi.det_n) from=80u to=86u
-meas tran det_lo_v avg v(xpath_lo.det_p,xpath_lo.det_n) from=80u to=86u
-let det_hi_mv = 1e3*det_hi_v
-let det_lo_mv = 1e3*det_lo_v
+* CARRIER AT RF_IN, STEADY STATE
+meas tran rf_hi_max max v(rf_in) from=$&hi_from to=$&ton_off
+meas tran rf_hi_min min v(rf_in) from=$&hi_from to=$&ton_off
+meas tran rf_lo_max max v(rf_in) from=$&lo_from to=$&tstop
+meas tran rf_lo_min min v(rf_in) from=$&lo_from to=$&tstop
+let rf_peak_hi_mv = 500*(rf_hi_max - rf_hi_min)
+let rf_peak_lo_mv = 500*(rf_lo_max - rf_lo_min)
 
-* ANALOG SUPPLY OVER ONE FRAME WITH THE 100 MV CARRIER
-meas tran idda avg i(Vdda_hi) from=40.316u to=60.316u
+* DETECTOR AND GAIN DIFFERENCE, SETTLED
+let det_diff = v(xpath.det_p) - v(xpath.det_n)
+let gain_diff = v(xpath.gain_p) - v(xpath.gain_n)
+meas tran det_hi avg det_diff from=$&hi_settled to=$&ton_off
+meas tran det_lo avg det_diff from=$&lo_settled to=$&tstop
+meas tran det_zero avg det_diff from=$&zero_settled to=$&ton_hi
+meas tran gain_hi avg gain_diff from=$&hi_settled to=$&ton_off
+meas tran gain_lo avg gain_diff from=$&lo_settled to=$&tstop
+let det_hi_mv = 1e3*(det_hi - det_zero)
+let det_lo_mv = 1e3*(det_lo - det_zero)
+let gain_hi_mv = 1e3*gain_hi
+let gain_lo_mv = 1e3*gain_lo
+
+* ANALOG SUPPLY, ONE FRAME WITH THE 100 MV CARRIER
+let frame_a = tframe0 + 3*tframe
+let frame_b = frame_a + tframe
+meas tran idda avg i(Vdda) from=$&frame_a to=$&frame_b
 let analog_supply_ua = -1e6*idda
 
-* WAKE BEFORE THE CARRIER
-meas tran wake_hi_at_on find v(wake_hi) at=24.8u
-meas tran wake_lo_at_on find v(wake_lo) at=24.8u
+* WAKE AT EACH CARRIER START
+meas tran wake_at_hi find v(wake) at=$&ton_hi
+meas tran wake_at_lo find v(wake) at=$&ton_lo
 
-* FIRST WAKE AFTER THE CARRIER STARTS
-let twake_hi = -1
-let twake_lo = -1
-meas tran twake_hi when v(wake_hi)=0.9 rise=1 td=24.8u
-meas tran twake_lo when v(wake_lo)=0.9 rise=1 td=24.8u
-let set_us = 62
-if twake_hi gt 0 and wake_hi_at_on lt 0.9
-  let set_us = 1e6*(twake_hi - 24.8u)
+* SET TIME
+* A failed meas keeps the value set before it, so each is preset to -1.
+let twake_set = -1
+meas tran twake_set when v(wake)=$&half rise=1 td=$&ton_hi
+let set_us = 1e6*set_window
+if twake_set gt ton_hi and twake_set lt ton_hi + set_window and wake_at_hi lt half
+  let set_us = 1e6*(twake_set - ton_hi)
 end
-let clear_us = 62
-if twake_lo gt 0 or wake_lo_at_on gt 0.9
-  let clear_us = 1e6*(twake_lo - 24.8u)
+
+* CLEAR TIME
+let twake_clear = -1
+meas tran twake_clear when v(wake)=$&half rise=1 td=$&ton_lo
+let clear_us = 1e6*clear_window
+if twake_clear gt ton_lo
+  let clear_us = 1e6*(twake_clear - ton_lo)
 end
-if wake_lo_at_on gt 0.9
+if wake_at_lo gt half
   let clear_us = 0
 end
 
 * COUNT OF EACH FRAME
-let frame = 0
-while frame lt 4
-  let tread = 40.35e-6 + frame*20e-6
-  meas tran count_hi find v(count_hi) at=$&tread
-  meas tran count_lo find v(count_lo) at=$&tread
-  echo frame $&frame count_100mv $&count_hi count_10mv $&count_lo
+* Read 0.1 us after each frame's result is written at its last clock.
+let frame = 1
+while frame lt 10
+  let tread = tframe0 + (frame + 1)*tframe + 0.1u
+  meas tran framecount find v(count) at=$&tread
+  let count_frame = framecount
+  echo count_frame$&frame = $&count_frame
   let frame = frame + 1
 end
 
-print rf_peak_hi_mv rf_peak_lo_mv det_hi_mv det_lo_mv
+print rf_peak_hi_mv rf_peak_lo_mv det_hi_mv det_lo_mv gain_hi_mv gain_lo_mv
 print analog_supply_ua set_us clear_us
 .endc
 .end

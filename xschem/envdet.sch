@@ -4,136 +4,148 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -700 -370 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -700 -340 0 0 {name=p2 lab=vssa}
-C {ipin.sym} -700 -310 0 0 {name=p3 lab=rf_in}
-C {ipin.sym} -700 -280 0 0 {name=p4 lab=ib_env}
-C {opin.sym} -700 -250 0 0 {name=p5 lab=det_p}
-C {opin.sym} -700 -220 0 0 {name=p6 lab=det_n}
-T {GATE BIAS STACK} -360 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -250 0 0 {name=M1 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -280 -280 0 1 {name=l1 lab=ib_env}
-C {lab_pin.sym} -320 -250 0 0 {name=l2 lab=ib_env}
-C {lab_pin.sym} -280 -220 0 1 {name=l3 lab=mirror}
-C {lab_pin.sym} -280 -250 0 1 {name=l4 lab=mirror}
-T {copy of M3 and M5, own p-well} -230 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -50 0 0 {name=M2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -80 0 1 {name=l5 lab=mirror}
-C {lab_pin.sym} -320 -50 0 0 {name=l6 lab=mirror}
-C {lab_pin.sym} -280 -20 0 1 {name=l7 lab=vssa}
-C {lab_pin.sym} -280 -50 0 1 {name=l8 lab=vssa}
-T {sets det level, long L to match} -230 -110 0 0 0.2 0.2 {}
-T {SIGNAL FOLLOWER} 40 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=C1 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 100 -280 0 0 {name=l9 lab=gate_p}
-C {lab_pin.sym} 100 -220 0 0 {name=l10 lab=rf_in}
-T {about 1 pF, HP far below carrier} 140 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -250 0 0 {name=M3 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -280 0 1 {name=l11 lab=vdda}
-C {lab_pin.sym} 280 -250 0 0 {name=l12 lab=gate_p}
-C {lab_pin.sym} 320 -220 0 1 {name=l13 lab=det_p}
-C {lab_pin.sym} 320 -250 0 1 {name=l14 lab=det_p}
-T {W/L 20, deep weak inversion at 50 nA} 370 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -50 0 0 {name=M4 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -80 0 1 {name=l15 lab=det_p}
-C {lab_pin.sym} 280 -50 0 0 {name=l16 lab=mirror}
-C {lab_pin.sym} 320 -20 0 1 {name=l17 lab=vssa}
-C {lab_pin.sym} 320 -50 0 1 {name=l18 lab=vssa}
-T {unit of M2, 50 nA} 370 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -50 0 0 {name=C2 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 560 -80 0 0 {name=l19 lab=det_p}
-C {lab_pin.sym} 560 -20 0 0 {name=l20 lab=vssa}
-T {about 2 pF, ripple 4 mVpp} 600 -130 0 0 0.2 0.2 {}
-T {REPLICA FOLLOWER} 740 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -250 0 0 {name=C3 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 800 -280 0 0 {name=l21 lab=gate_n}
-C {lab_pin.sym} 800 -220 0 0 {name=l22 lab=vssa}
-T {copy of C1, bottom plate to vssa} 840 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -250 0 0 {name=M5 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -280 0 1 {name=l23 lab=vdda}
-C {lab_pin.sym} 980 -250 0 0 {name=l24 lab=gate_n}
-C {lab_pin.sym} 1020 -220 0 1 {name=l25 lab=det_n}
-C {lab_pin.sym} 1020 -250 0 1 {name=l26 lab=det_n}
-T {copy of M3, zero-field level} 1070 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=M6 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -80 0 1 {name=l27 lab=det_n}
-C {lab_pin.sym} 980 -50 0 0 {name=l28 lab=mirror}
-C {lab_pin.sym} 1020 -20 0 1 {name=l29 lab=vssa}
-C {lab_pin.sym} 1020 -50 0 1 {name=l30 lab=vssa}
-T {unit of M2, 50 nA} 1070 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -50 0 0 {name=C4 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1260 -80 0 0 {name=l31 lab=det_n}
-C {lab_pin.sym} 1260 -20 0 0 {name=l32 lab=vssa}
-T {copy of C2} 1300 -130 0 0 0.2 0.2 {}
-T {M1, M3 and M5 sit in separate p-wells inside deep n-well on vdda, with body on source.} -360 110 0 0 0.25 0.25 {}
-T {The well junctions are not drawn as kit diodes, because their 1e-9 Ohm series} -360 140 0 0 0.25 0.25 {}
-T {resistance corrupts the operating point of these 50 nA nodes in ngspice.} -360 170 0 0 0.25 0.25 {}
-T {GATE BIAS RESISTORS} -360 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 450 0 0 {name=R1 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -300 420 0 0 {name=l33 lab=ib_env}
-C {lab_pin.sym} -300 480 0 0 {name=l34 lab=gate_p_1}
-C {lab_pin.sym} -320 450 0 0 {name=l35 lab=vssa}
-T {6 units, HP corner near 50 kHz} -260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -50 450 0 0 {name=R2 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -50 420 0 0 {name=l36 lab=gate_p_1}
-C {lab_pin.sym} -50 480 0 0 {name=l37 lab=gate_p_2}
-C {lab_pin.sym} -70 450 0 0 {name=l38 lab=vssa}
-T {0.5 MOhm unit} -10 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 450 0 0 {name=R3 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 420 0 0 {name=l39 lab=gate_p_2}
-C {lab_pin.sym} 200 480 0 0 {name=l40 lab=gate_p_3}
-C {lab_pin.sym} 180 450 0 0 {name=l41 lab=vssa}
-T {0.5 MOhm unit} 240 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 450 450 0 0 {name=R4 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 450 420 0 0 {name=l42 lab=gate_p_3}
-C {lab_pin.sym} 450 480 0 0 {name=l43 lab=gate_p_4}
-C {lab_pin.sym} 430 450 0 0 {name=l44 lab=vssa}
-T {0.5 MOhm unit} 490 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 450 0 0 {name=R5 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 700 420 0 0 {name=l45 lab=gate_p_4}
-C {lab_pin.sym} 700 480 0 0 {name=l46 lab=gate_p_5}
-C {lab_pin.sym} 680 450 0 0 {name=l47 lab=vssa}
-T {0.5 MOhm unit} 740 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 950 450 0 0 {name=R6 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 950 420 0 0 {name=l48 lab=gate_p_5}
-C {lab_pin.sym} 950 480 0 0 {name=l49 lab=gate_p}
-C {lab_pin.sym} 930 450 0 0 {name=l50 lab=vssa}
-T {0.5 MOhm unit} 990 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 650 0 0 {name=R7 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -300 620 0 0 {name=l51 lab=ib_env}
-C {lab_pin.sym} -300 680 0 0 {name=l52 lab=gate_n_1}
-C {lab_pin.sym} -320 650 0 0 {name=l53 lab=vssa}
-T {6 units, HP corner near 50 kHz} -260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -50 650 0 0 {name=R8 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -50 620 0 0 {name=l54 lab=gate_n_1}
-C {lab_pin.sym} -50 680 0 0 {name=l55 lab=gate_n_2}
-C {lab_pin.sym} -70 650 0 0 {name=l56 lab=vssa}
-T {0.5 MOhm unit} -10 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 650 0 0 {name=R9 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 200 620 0 0 {name=l57 lab=gate_n_2}
-C {lab_pin.sym} 200 680 0 0 {name=l58 lab=gate_n_3}
-C {lab_pin.sym} 180 650 0 0 {name=l59 lab=vssa}
-T {0.5 MOhm unit} 240 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 450 650 0 0 {name=R10 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 450 620 0 0 {name=l60 lab=gate_n_3}
-C {lab_pin.sym} 450 680 0 0 {name=l61 lab=gate_n_4}
-C {lab_pin.sym} 430 650 0 0 {name=l62 lab=vssa}
-T {0.5 MOhm unit} 490 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 650 0 0 {name=R11 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 700 620 0 0 {name=l63 lab=gate_n_4}
-C {lab_pin.sym} 700 680 0 0 {name=l64 lab=gate_n_5}
-C {lab_pin.sym} 680 650 0 0 {name=l65 lab=vssa}
-T {0.5 MOhm unit} 740 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 950 650 0 0 {name=R12 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 950 620 0 0 {name=l66 lab=gate_n_5}
-C {lab_pin.sym} 950 680 0 0 {name=l67 lab=gate_n}
-C {lab_pin.sym} 930 650 0 0 {name=l68 lab=vssa}
-T {0.5 MOhm unit} 990 590 0 0 0.2 0.2 {}
-C {capa.sym} 1200 150 0 0 {name=cw_gate_p m=1 value=3f}
-C {lab_pin.sym} 1200 120 0 0 {name=l69 lab=gate_p}
-C {lab_pin.sym} 1200 180 0 0 {name=l70 lab=vssa}
-T {wire estimate} 1230 140 0 0 0.15 0.15 {}
-C {capa.sym} 1350 150 0 0 {name=cw_gate_n m=1 value=3f}
-C {lab_pin.sym} 1350 120 0 0 {name=l71 lab=gate_n}
-C {lab_pin.sym} 1350 180 0 0 {name=l72 lab=vssa}
-T {wire estimate} 1380 140 0 0 0.15 0.15 {}
+C {iopin.sym} -300 -580 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -300 360 0 1 {name=p2 lab=vssa}
+C {ipin.sym} 410 -100 0 0 {name=p3 lab=rf_in}
+C {ipin.sym} -300 -300 0 0 {name=p4 lab=ib_env}
+C {opin.sym} 950 50 0 0 {name=p5 lab=det_p}
+C {opin.sym} 2060 50 0 0 {name=p6 lab=det_n}
+N -300 -580 2000 -580 {}
+N -300 360 2000 360 {}
+T {GATE BIAS STACK} -300 -500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -300 -300 20 -300 {}
+N 20 -300 20 -130 {}
+N -20 -100 -40 -100 {}
+N -40 -100 -40 -160 {}
+N -40 -160 20 -160 {}
+N 20 -100 20 -70 {}
+N 20 -70 20 50 {}
+N -20 80 -40 80 {}
+N -40 80 -40 0 {}
+N -40 0 20 0 {}
+N 20 80 20 110 {}
+N 20 110 20 360 {}
+T {M1: copy of M3 and M5,} -280 -60 0 0 0.2 0.2 {}
+T {own p-well} -280 -40 0 0 0.2 0.2 {}
+T {M2: sets det level,} -280 120 0 0 0.2 0.2 {}
+T {long L to match} -280 140 0 0 0.2 0.2 {}
+N 20 0 100 0 {}
+N 100 0 100 180 {}
+N 100 180 720 180 {}
+N 720 180 720 240 {}
+C {lab_wire.sym} 160 180 0 1 {name=l1 lab=mirror}
+T {SIGNAL FOLLOWER} 460 -500 0 0 0.4 0.4 {}
+N 20 -300 40 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 70 -300 3 0 {name=R1 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 70 -280 70 -260 {}
+N 100 -300 140 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 170 -300 3 0 {name=R2 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 170 -280 170 -260 {}
+N 200 -300 240 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 270 -300 3 0 {name=R3 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 270 -280 270 -260 {}
+N 300 -300 340 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 370 -300 3 0 {name=R4 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 370 -280 370 -260 {}
+N 400 -300 440 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 470 -300 3 0 {name=R5 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 470 -280 470 -260 {}
+N 500 -300 540 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 570 -300 3 0 {name=R6 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 570 -280 570 -260 {}
+N 70 -260 570 -260 {}
+C {lab_pin.sym} 570 -260 0 1 {name=l2 lab=vssa}
+N 600 -300 630 -300 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 690 -100 0 0 {name=M3 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 710 -130 710 -580 {}
+N 710 -100 710 -70 {}
+N 630 -300 630 -100 {}
+N 630 -100 670 -100 {}
+C {sky130_fd_pr/nfet_01v8.sym} 690 240 0 0 {name=M4 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 710 -70 710 210 {}
+N 710 240 710 270 {}
+N 710 270 710 360 {}
+N 670 240 650 240 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 830 110 0 0 {name=C2 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 710 50 830 50 {}
+N 830 50 830 80 {}
+N 830 140 830 360 {}
+N 830 50 950 50 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 530 -100 1 0 {name=C1 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 560 -100 630 -100 {}
+N 410 -100 500 -100 {}
+N 650 240 630 240 {}
+N 630 240 630 180 {}
+C {capa.sym} 630 40 0 0 {name=cw_gate_p m=1 value=3f}
+N 630 10 630 -100 {}
+C {lab_pin.sym} 630 70 0 0 {name=l3 lab=vssa}
+T {wire estimate} 645 60 0 0 0.15 0.15 {}
+C {lab_wire.sym} 630 -200 0 0 {name=l4 lab=gate_p}
+T {C1: about 1 pF,} 300 -70 0 0 0.2 0.2 {}
+T {HP far below carrier} 300 -50 0 0 0.2 0.2 {}
+T {M3: W/L 20, deep weak inversion at 50 nA} 710 -170 0 0 0.2 0.2 {}
+T {M4: unit of M2, 50 nA} 710 290 0 0 0.2 0.2 {}
+T {C2: about 2 pF, ripple 4 mVpp} 830 180 0 0 0.2 0.2 {}
+T {R1 to R6: 6 units, HP corner near 50 kHz} 70 -240 0 0 0.2 0.2 {}
+T {0.5 MOhm unit} 70 -220 0 0 0.2 0.2 {}
+T {REPLICA FOLLOWER} 1090 -500 0 0 0.4 0.4 {}
+C {lab_pin.sym} 1130 -300 0 0 {name=l5 lab=ib_env}
+N 1130 -300 1150 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1180 -300 3 0 {name=R7 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1180 -280 1180 -260 {}
+N 1210 -300 1250 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 -300 3 0 {name=R8 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1280 -280 1280 -260 {}
+N 1310 -300 1350 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 -300 3 0 {name=R9 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1380 -280 1380 -260 {}
+N 1410 -300 1450 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1480 -300 3 0 {name=R10 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1480 -280 1480 -260 {}
+N 1510 -300 1550 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1580 -300 3 0 {name=R11 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1580 -280 1580 -260 {}
+N 1610 -300 1650 -300 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 -300 3 0 {name=R12 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+N 1680 -280 1680 -260 {}
+N 1180 -260 1680 -260 {}
+C {lab_pin.sym} 1680 -260 0 1 {name=l6 lab=vssa}
+N 1710 -300 1740 -300 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -100 0 0 {name=M5 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 1820 -130 1820 -580 {}
+N 1820 -100 1820 -70 {}
+N 1740 -300 1740 -100 {}
+N 1740 -100 1780 -100 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=M6 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1820 -70 1820 210 {}
+N 1820 240 1820 270 {}
+N 1820 270 1820 360 {}
+N 1780 240 1760 240 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 110 0 0 {name=C4 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1820 50 1940 50 {}
+N 1940 50 1940 80 {}
+N 1940 140 1940 360 {}
+N 1940 50 2060 50 {}
+C {lab_pin.sym} 1740 240 0 0 {name=l7 lab=mirror}
+N 1760 240 1740 240 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 0 0 0 {name=C3 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1620 -30 1620 -100 {}
+N 1620 -100 1740 -100 {}
+N 1620 30 1620 360 {}
+C {capa.sym} 1500 0 0 0 {name=cw_gate_n m=1 value=3f}
+N 1500 -30 1500 -100 {}
+N 1500 -100 1620 -100 {}
+N 1500 30 1500 360 {}
+T {wire estimate} 1520 30 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1740 -200 0 0 {name=l8 lab=gate_n}
+T {C3: copy of C1,} 1640 60 0 0 0.2 0.2 {}
+T {bottom plate to vssa} 1640 80 0 0 0.2 0.2 {}
+T {M5: copy of M3, zero-field level} 1820 -170 0 0 0.2 0.2 {}
+T {M6: unit of M2, 50 nA} 1820 290 0 0 0.2 0.2 {}
+T {C4: copy of C2} 1940 180 0 0 0.2 0.2 {}
+T {R7 to R12: as R1 to R6} 1180 -240 0 0 0.2 0.2 {}
+T {M1, M3 and M5 sit in separate p-wells inside deep n-well on vdda, with body on source.} -300 400 0 0 0.25 0.25 {}
+T {The well junctions are not drawn as kit diodes, because their 1e-9 Ohm series} -300 430 0 0 0.25 0.25 {}
+T {resistance corrupts the operating point of these 50 nA nodes in ngspice.} -300 460 0 0 0.25 0.25 {}

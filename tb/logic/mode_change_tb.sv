@@ -26,6 +26,9 @@ module mode_change_tb;
 
   int         sig_delay_ps = -1;
   int         ref_delay_ps = -1;
+  bit         late_clear   = 1'b0;
+  bit         sig_stuck    = 1'b0;
+  bit         ref_stuck    = 1'b0;
   logic       sig_done;
   logic       ref_done;
   logic       vtc_reset;
@@ -52,6 +55,9 @@ module mode_change_tb;
     .vtc_reset    (vtc_reset),
     .sig_delay_ps (sig_delay_ps),
     .ref_delay_ps (ref_delay_ps),
+    .late_clear   (late_clear),
+    .sig_stuck    (sig_stuck),
+    .ref_stuck    (ref_stuck),
     .sig_done     (sig_done),
     .ref_done     (ref_done)
   );
@@ -88,6 +94,9 @@ module mode_change_tb;
     .vtc_reset    (long_vtc_reset),
     .sig_delay_ps (long_sig_ps),
     .ref_delay_ps (long_ref_ps),
+    .late_clear   (1'b0),
+    .sig_stuck    (1'b0),
+    .ref_stuck    (1'b0),
     .sig_done     (long_sig_done),
     .ref_done     (long_ref_done)
   );
@@ -155,11 +164,18 @@ module mode_change_tb;
   logic       last_wake    = 1'b0;
   logic [8:0] last_count   = '0;
 
+  // A test_sel change clears wake on the same clock, so the wake expected
+  // beside an unchanged count is the last one or, at a change, low.
+  logic       held_wake;
+
   always @(negedge clk) begin
     if (monitoring) begin
+      held_wake = last_wake;
       if (test_sel !== last_sel) begin
         check(last_reset === 1'b1 && vtc_reset === 1'b1,
               "test_sel moved while vtc_reset was low");
+        check(wake === 1'b0, "wake not cleared by a test_sel change");
+        held_wake = 1'b0;
         hold_left = 2;
         sel_changes++;
       end
@@ -170,7 +186,7 @@ module mode_change_tb;
         phase  = 0;
         if (hold_left > 0) begin
           check(valid === 1'b0, "valid in a held frame");
-          check(count === last_count && wake === last_wake,
+          check(count === last_count && wake === held_wake,
                 "count or wake moved in a held frame");
           hold_left--;
           held++;
@@ -188,13 +204,13 @@ module mode_change_tb;
       end else begin
         phase++;
         check(valid === 1'b0, "valid inside a frame");
-        check(count === last_count && wake === last_wake,
+        check(count === last_count && wake === held_wake,
               "count or wake moved inside a frame");
       end
 
       if (vtc_reset === 1'b0 && last_reset === 1'b1) begin
         check(!framed || phase == RESET_CLOCKS, $sformatf("vtc_reset high for %0d clocks", phase));
-        expected = ideal_count(sig_delay_ps, ref_delay_ps);
+        expected = (sig_stuck || ref_stuck) ? PRESET : ideal_count(sig_delay_ps, ref_delay_ps);
       end
     end
 
@@ -219,6 +235,16 @@ module mode_change_tb;
     sig_delay_ps = delay_ps(sig_clocks);
     ref_delay_ps = delay_ps(ref_clocks);
     threshold    = level;
+  endtask
+
+  // A stuck line is set or cleared inside the precharge, like the delays.
+  task automatic convert_stuck(input real sig_clocks, input real ref_clocks, input bit sig_high, input bit ref_high);
+    frame_start();
+    sig_delay_ps = delay_ps(sig_clocks);
+    ref_delay_ps = delay_ps(ref_clocks);
+    sig_stuck    = sig_high;
+    ref_stuck    = ref_high;
+    threshold    = 16;
   endtask
 
   task automatic long_convert(input real sig_clocks, input real ref_clocks);
@@ -310,7 +336,7 @@ module mode_change_tb;
         convert(288.4, 20.1, 16);
         convert(60.25, 35.75, 16);
         convert(70.1, 38.3, 16);
-        convert(33.9, 1.6, 16);
+        convert(33.9, 4.6, 16);
         convert(5.5, 69.5, 16);
         convert(200.25, 231.75, 16);
         for (int k = 0; k < 40; k++)
@@ -328,6 +354,26 @@ module mode_change_tb;
         convert(-1.0, -1.0, 33);
         convert(10.5, 280.5, 302);
         convert(10.5, 280.5, 303);
+
+        // DONE LINES THAT CLEAR 0.6 US LATE
+        // The model reads late_clear at each precharge, so the first of
+        // these frames still clears on time.
+        late_clear = 1'b1;
+        convert(100.5, 150.5, 16);
+        convert(150.5, 100.5, 16);
+        convert(60.5, 60.5, 16);
+        convert(250.5, 90.5, 16);
+        convert(90.5, 250.5, 16);
+        late_clear = 1'b0;
+        convert(100.5, 150.5, 16);
+
+        // DONE LINES STUCK HIGH
+        convert_stuck(100.5, 150.5, 1'b1, 1'b0);
+        convert_stuck(100.5, 150.5, 1'b0, 1'b1);
+        convert_stuck(150.5, 100.5, 1'b1, 1'b0);
+        convert_stuck(150.5, 100.5, 1'b0, 1'b1);
+        convert_stuck(-1.0, -1.0, 1'b1, 1'b1);
+        convert_stuck(100.5, 150.5, 1'b0, 1'b0);
         frame_start();
       end
       begin

@@ -21,6 +21,9 @@ module reset_tb;
   logic [8:0] threshold = 9'd40;
   int         sig_delay_ps = 1_906_250;  // 30.5 clocks
   int         ref_delay_ps = 5_656_250;  // 90.5 clocks
+  bit         late_clear   = 1'b0;
+  bit         sig_stuck    = 1'b0;
+  bit         ref_stuck    = 1'b0;
 
   always #(CLOCK_NS / 2) clk = ~clk;
 
@@ -52,6 +55,9 @@ module reset_tb;
     .vtc_reset    (vtc_reset),
     .sig_delay_ps (sig_delay_ps),
     .ref_delay_ps (ref_delay_ps),
+    .late_clear   (late_clear),
+    .sig_stuck    (sig_stuck),
+    .ref_stuck    (ref_stuck),
     .sig_done     (sig_done),
     .ref_done     (ref_done)
   );

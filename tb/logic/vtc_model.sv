@@ -4,11 +4,17 @@ module vtc_model (
   input  logic vtc_reset,
   input  int   sig_delay_ps,  // negative: no edge in this conversion
   input  int   ref_delay_ps,
+  input  bit   late_clear,    // done lines clear 0.6 us after vtc_reset rises
+  input  bit   sig_stuck,     // sig_done held high
+  input  bit   ref_stuck,     // ref_done held high
   output logic sig_done,
   output logic ref_done
 );
 
-  int ramp = 0;
+  localparam real LATE_CLEAR_NS = 600.0;
+
+  int ramp      = 0;
+  int precharge = 0;
 
   initial begin
     sig_done = 1'b0;
@@ -18,10 +24,21 @@ module vtc_model (
   // PRECHARGE
 
   always @(posedge vtc_reset) begin
+    int started;
+
     ramp++;
-    sig_done = 1'b0;
-    ref_done = 1'b0;
+    precharge++;
+    started = precharge;
+    if (late_clear)
+      #(LATE_CLEAR_NS);
+    if (started == precharge) begin
+      sig_done = sig_stuck;
+      ref_done = ref_stuck;
+    end
   end
+
+  always @(sig_stuck) sig_done = sig_stuck;
+  always @(ref_stuck) ref_done = ref_stuck;
 
   // CONVERSION
 

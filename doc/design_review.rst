@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was read twice by reviewers who had no part in it, and the first circuits were read and simulated once more. Each finding below has the test or run that covers it and its present result. Results name the run that made them; all circuit figures are from the schematic.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 1
+     - With the trip at a fixed level and the starving current PTAT over R, the delay goes as R·C·VDD/T, so no bias closes the window from 20 us (ss_cold, 2.0 V) to a 3.2 us span (ff_hot, 1.6 V).
+     - high
+     - Trip level I_x·R_x below vdda with R_x matched to the bias resistor, so the delay goes as R_x·C_t.
+     - vtc bench at every corner and both supplies (rows vtc_longest, vtc_span, count_steps); hand check of both ends in the design notes. Result: see the design notes and signoff/pending.
+   * - 2
+     - A 4.00 us span is 64 clocks, and the synchronisers make the count ±1, so steps can read 63 while the span passes.
+     - medium
+     - Fast-end span budget raised, now 5.0 us at ff_hot and 2.0 V.
+     - Row count_steps at ff_hot and 2.0 V. Result: in signoff/pending until the vtc bench meets it there.
+   * - 3
+     - test_mode falling mid-frame with test_in at 250 mV wakes the part with no field.
+     - medium
+     - test_mode is synchronised and moves test_sel only inside the precharge; two frames are held after a change.
+     - Icarus bench tb/logic/mode_change_tb.sv toggles test_mode at each of the 320 clocks of a frame and fails on any valid, count or wake change in a held frame. Result: 0 failures in 1.7 million checks. The transistor-level mode-change run at tt is not made yet and stands in signoff/pending.
+   * - 4
+     - A fast ramp starts the beta multiplier through its gate capacitance alone, so a dead start-up circuit passes.
+     - medium
+     - The startup bench loads the bias with every client gate and adds a run from the zero-current state at full supply; the start-up branch current is printed.
+     - startup bench, both runs, at 0 C and 70 C. Result at tt: 4.6 us (0 C) and 4.3 us (70 C), branch 2.5 and 2.9 nA.
+   * - 5
+     - A carrier that starts 1 us after a conversion start is caught by that frame, so the bench missed the slowest phase.
+     - medium
+     - The wake bench uses the slowest phase of a recorded sweep.
+     - ``make phase-sweep`` at tt, recorded in doc/records/phase_sweep_tt.txt. Result: slowest phase 3.1 us after a conversion start (the frame under way reads 47 against 48), set in 36.4 us; the wake deck uses it.
+   * - 6
+     - A 100 mV carrier steers the pair only 56 to 71 %, so 100 mV does not reach 64 counts.
+     - none
+     - The 64 steps are the count's resolution, held by count_steps; the count spans carriers from about 10 to 200 mV.
+     - Count against carrier amplitude from the model. Result: the model is not built yet.
+   * - 7
+     - With the start-up gate on the wrong node, the zero-state run rests at leakage and settling judged against the current 200 us later passes at once.
+     - high
+     - Both runs are judged against the live operating point solved at the same corner, supply and temperature, and a final current outside 1 % of it fails.
+     - startup bench: both runs compare with the operating point and report 300 us (the whole run) when the final current is outside the band or below 10 nA. The planted start-up fault is not built yet.
+   * - 8
+     - A counter that runs only from the signal edge to the reference edge reads 0 for a part with a -5 count offset, so full input gives 63 steps.
+     - medium
+     - The counter starts at 32 and counts up or down.
+     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures; the row stands in signoff/pending until its bench runs.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 9
+     - Gating only the comparator's output hides a comparator that has not recovered from the last frame until the release.
+     - high
+     - The precharge returns both comparators and done lines to low before the release; a channel arms only after a low sample from clock 11 and counts its next rise; nothing is counted until both channels have armed.
+     - Logic bench frames with done lines that clear 0.6 us late and with each line stuck high. Result: 0 failures; a copy of the logic without the arming rule fails 4 checks, and a copy that counts before both channels arm fails 4. The circuit repair of the comparator is not in the cell yet (signoff/pending).
+   * - 10
+     - The delay falls as the supply rises, so the worst ends are ss_cold at 1.6 V and ff_hot at 2.0 V.
+     - medium
+     - Hand checks and the mismatch run of the steps moved to those supplies.
+     - VTC rows at both supplies; count_steps_mismatch at ff_hot and 2.0 V.
+   * - 11
+     - With the first cut's curvature the last input steps are about 0.8 of the mean, so 68 clocks of span give only 62 or 63 distinct counts.
+     - medium
+     - Steps counts distinct counts; fast-end span budget 5.0 us.
+     - Rows count_steps and count_steps_mismatch.
+   * - 12
+     - Leaving test mode after a 250 mV tester level holds wake high with no field.
+     - low
+     - A change of test_sel clears wake.
+     - The logic bench checks at every one of its 642 test_sel changes that wake is low on that clock, half of them from frames that woke. Result: 0 failures.
+
+Review of the first circuits
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - C1
+     - The count read the preset in every frame because both done lines were still high at the first counting clock.
+     - high
+     - Arming after a low sample (logic, done); comparator recovery inside the precharge (circuit, open).
+     - wake bench at tt. Result: 95 counts with the 100 mV carrier, 33 with the 10 mV carrier, wake set in 36.4 us and clear over 62 us.
+   * - C2
+     - Two d_cosim instances of one image in a deck stop the second.
+     - high
+     - One logic instance and one transient per deck.
+     - wake and vtc decks. Result: one instance each.
+   * - C3
+     - The comparator sat in triode at ss_cold and 1.6 V and held its output high.
+     - high
+     - A comparator with headroom for inputs from vdda down to 0.1 V below the trip level.
+     - vtc bench at ss_cold and 1.6 V. Result: open, in signoff/pending.
+   * - C4
+     - The well junctions of the detector followers and starving devices were missing.
+     - medium
+     - Kit diodes or their area's capacitance in the schematics.
+     - Open, in signoff/pending.
+   * - C5
+     - The reference delay moved by 0.2 us while only the signal input swept, through a shared net.
+     - low
+     - Find and stiffen the net.
+     - Open, in signoff/pending.
+   * - C6
+     - The channel offset was 5.7 counts over 30 samples at tt.
+     - high
+     - Size the offset-setting devices for 3 counts.
+     - Open, in signoff/pending.
+   * - C7
+     - The logic rail followed a parameter that a supply sweep did not move.
+     - low
+     - Every deck feeds vdda and vccd from ``{vdd}``.
+     - wake, vtc and startup decks. Result: done.
+   * - C8
+     - The leaf schematics were grids of devices joined only by labels.
+     - medium
+     - Redraw with wires.
+     - bias, envdet, gain and tmux redrawn, each shown equal to its former netlist by netgen. vtc is open.

@@ -57,7 +57,17 @@ measure-test:
 signoff: netlists rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists rtl logic-test measure-test signoff
+# Every step runs even when an earlier one fails; the last line counts them.
+TEST_STEPS := logic-test measure-test signoff
+
+test: netlists rtl
+	@passed=0; failed=0; \
+	for step in $(TEST_STEPS); do \
+	  if $(MAKE) --no-print-directory $$step; then passed=$$((passed + 1)); \
+	  else failed=$$((failed + 1)); echo "FAILED: make $$step"; fi; \
+	done; \
+	echo "$$passed passed, $$failed failed"; \
+	test $$failed -eq 0
 
 clean:
 	rm -rf build

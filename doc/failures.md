@@ -22,6 +22,30 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 
 ## Comparator stuck high at ss_cold and 1.6 V
 
-- Seen: in a test-mode probe of bias, tmux and vtc at ss_cold and 1.6 V, no conversion happened. During the precharge the comparator's tail sat at 0.649 V and its diode node at 0.650 V (schematic).
-- Cause: the NMOS input pair on a PMOS diode load has no headroom when both inputs sit within 0.4 V of a 1.6 V supply at the slow corner, so the pair runs in triode and `o1` stays high.
-- Fix: open. The comparator is being redesigned for inputs from vdda down to 0.1 V below the trip level at ss_cold and 1.6 V; until then the VTC rows at ss_cold stand in signoff/pending.
+- Seen: in a test-mode probe of bias, tmux and vtc at ss_cold and 1.6 V, no conversion happened. During the precharge the comparator's tail sat at 0.649 V and its diode node at 0.650 V, and the wake bench read 32 in every frame there (schematic, `signoff sim signoff/hulwake.toml wake --corner ss_cold`).
+- Cause: the NMOS input pair (about 0.73 V of gate-source drop at 40 nA) on a PMOS diode load (about 0.96 V) has no room when both inputs sit within 0.4 V of a 1.6 V supply at the slow corner, so the pair runs in triode and the output stays high.
+- Fix: the first stage's load is now a 10 nA PMOS current source, a quarter of the 40 nA tail, with no diode drop to pay. At ss_cold and 1.6 V the output stays low with the ramp 50 mV above the trip level and switches with it 50 mV below, for common levels from 1.10 V up to vdda (block bench of bias, tmux and vtc, schematic).
+
+## Comparator still high at the release
+
+- Seen: after a frame whose ramp had run far past the trip level, the done lines took 0.47 to 1.13 us to fall, past the 0.5 us precharge (block bench at tt, schematic, first cell).
+- Cause: the comparator started each precharge heavily overdriven, and nothing reset its inner nodes.
+- Fix: `vtc_reset` pulls the first stage's output high and the second stage's output low, and switches driven by the output hold both comparator inputs once it fires. Both done lines are at 0 V before every release at every corner and supply, including the frame after a 40 us full-scale frame.
+
+## Comparator lag ate the window
+
+- Seen: with a large low-threshold mirror load for headroom, the longest delay at ss_cold and 1.6 V reached 18.7 to 19.0 us against a 17.5 us budget.
+- Cause: the load's 2 pF gate node on a 40 nA stage lagged the 20 to 28 mV/us ramp by 1.9 to 3.5 us, which adds to the delay and nothing to the span.
+- Fix: the current-source load above, and a 20 nA sink in place of a latch keeper in the second stage. The lag at ss_cold, 1.6 V and zero input went from 3.5 us to under 0.1 us, and the longest delay there is 16.19 us.
+
+## Channels coupled through the trip level
+
+- Seen: with the reference p-well grounded, the reference delay moved from 13.07 to 13.28 us while only the signal input swept 0 to 250 mV (tt, 1.6 V, schematic, first cell).
+- Cause: the trip level `vtrip` has about 2 MOhm behind it. After one comparator fired, its trip-side input went into triode as its tail followed the falling ramp, and its gate charge dragged `vtrip` by about 25 mV under the other channel.
+- Fix: both inputs of a comparator are held once it fires, a 0.5 pF capacitor holds the trip side, and nothing in the comparators loads `ib_vtc` any more. The reference delay now moves by 60 to 80 ns over the signal sweep at every corner, and the difference between the channels stays within 2.4 % of its best-fit line (block bench, schematic).
+
+## Well junctions as capacitors
+
+- Seen: the kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) and deep n-well to substrate diode (..._ps2dn) carried a false DC current of several microamps in ngspice at some areas and perimeters, for example -3.8 uA for pw2dn at 108.8 um² and 42.4 um, which moved the p-wells by +30 to -20 mV.
+- Cause: not found. The junctions are reverse-biased and should carry picoamps.
+- Fix: the starving devices' well junctions are drawn as capacitors of the kit's junction capacitance (cj and cjsw of pw2dn and ps2dn) at the working reverse bias, 46.3 fF and 46.6 fF. At tt this agrees with the kit diode's own small-signal capacitance (38.3 fF against 39 fF). Their leakage, picoamps at 70 C against tens of nanoamps in the channels, is left out. The detector followers' wells are not drawn yet.

@@ -1,6 +1,6 @@
 # hulwake
 
-hulwake is a field-strength digitizer and wake-up detector for the 13.56 MHz listen path of an NFC chip in SKY130. The carrier from the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS gain stage and applied to the p-wells of two matched, body-driven current-starved VTC channels. The logic counts the 16 MHz clocks between the two channels' edges once every 20 us, publishes the count and raises `wake` when the count reaches a threshold on pins. The analog path draws about 1.4 uA from a 1.6 to 2.0 V supply.
+hulwake is a field-strength digitizer and wake-up detector for the 13.56 MHz listen path of an NFC chip in SKY130. The carrier from the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS gain stage and applied to the p-wells of two matched, body-driven current-starved VTC channels. The logic counts the 16 MHz clocks between the two channels' edges once every 20 us, publishes the count and raises `wake` when the count reaches a threshold on pins. The analog path draws about 1.4 uA at 1.8 V from a 1.6 to 2.0 V supply.
 
 ```
  coil (bench)        +---------+ det_p  +------+ gain_p +-----+ body_sig +--------------+ sig_done
@@ -21,17 +21,29 @@ The two channels start on the same edge. The signal p-well follows the gain stag
 
 ## Results
 
-Figures from `signoff sim signoff/hulwake.toml BENCH --corner tt --samples 0`, on the schematic (leaf cells from xschem, estimated wire loads), with the logic as RTL in Icarus through d_cosim. Rows not met at every corner stand in [signoff/pending](signoff/pending).
+Figures from `signoff sim signoff/hulwake.toml BENCH` at the corner named, on the schematic (leaf cells from xschem, estimated wire loads), with the logic as RTL in Icarus through d_cosim. The VTC rows call for the extracted layout, which is not drawn yet, so they are judged on the schematic. Rows not met at every corner stand in [signoff/pending](signoff/pending).
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Worst figure | Where, run |
 |---|---|---|---|
-| Analog supply current, 100 mV carrier | at most 5 uA | 1.42 uA | wake, tt, schematic |
-| Wake set time, 100 mV peak | at most 50 us | 36.4 us | wake, tt, schematic, carrier 3.1 us after a conversion start (slowest phase) |
-| Wake clear, 10 mV peak | at least 60 us | clear over 62 us | wake, tt, schematic |
-| Reference settling, 10 us ramp | at most 50 us | 4.6 us (0 C), 4.3 us (70 C) | startup, tt, schematic |
-| Start-up branch once settled | budget 10 nA | 2.9 nA | startup, tt, schematic |
+| Analog supply current at 1.8 V, tt, 27 C | at most 5 uA | 1.44 uA | tt, wake |
+| Analog supply current, every corner | at most 5 uA | 1.90 uA | ff_hot, wake |
+| VTC delay span | at least 4 us | 5.22 us | ff_hot, 2.0 V, vtc |
+| VTC longest delay | at most 18 us | 16.18 us | ss_cold, 1.6 V, vtc |
+| VTC deviation from best-fit line | at most 8 % (stretch 4 %) | 3.00 % | ss_cold, 1.6 V, vtc |
+| Untrimmed DNL | at most 0.8 LSB | 0.21 LSB | ss_cold, 2.0 V, vtc |
+| Count steps | at least 64 | 63 (not met) | ff_hot, 1.6 V, vtc; 64 at the other five |
+| Count steps over 8 mismatch samples | at least 64 | 62 (not met) | ff_hot, 2.0 V, vtc, 5 samples run |
+| Wake set, 100 mV peak | at most 50 us | 36.4 us | every corner, wake, slowest carrier phase |
+| Wake clear, 10 mV peak | clear over at least 60 us | clear over 62 us | every corner, wake |
+| Wake set and clear over 8 mismatch samples | as above | 36.4 us, clear over 62 us | tt, wake |
+| Reference settling after a 10 us ramp | at most 50 us | 4.74 us | ss_cold, 70 C, startup |
+| Model VTC gain against transistors | within 5 % | not built | |
+| Logic reset, unknown outputs | 0 | 0 | Icarus, logic |
+| Logic flow: violations, slack slow, slack fast | 0, at least 0, at least 0 | 0, 0.368 ns, 0.151 ns | flow |
 
-Beside them the wake bench at tt prints 100.0 mV and 10.0 mV peak at `rf_in`, 44.6 mV of detector difference and 128 mV at the gain outputs with the 100 mV carrier, and frame counts of 95 (100 mV) and 33 (10 mV). The carrier start phase was found by `make phase-sweep` at tt (doc/records/phase_sweep_tt.txt): set times run from 16.5 to 36.4 us.
+The logic is reported apart from the analog current: 107 uW at 16 MHz at the typical Liberty corner with an input activity of 0.1 per clock, and 58 uW for the clock tree and flip-flop clock pins alone (flow, routed netlist).
+
+Beside these, the wake bench at tt reads 100.0 mV and 10.0 mV peak at `rf_in`, 44.3 mV of detector difference and 128 mV at the gain outputs with the 100 mV carrier, and frame counts of 93 (100 mV) and 33 (10 mV), against 114 and 33 at ss_cold and 74 and 33 at ff_hot. Over 8 mismatch samples at tt the zero-field count spreads from 26 to 44 (sigma 5.8 counts), which is too wide for a threshold of 48 and is the next design step. The start-up branch draws 2.0 to 3.7 nA once settled (startup, every corner).
 
 ## Tools
 

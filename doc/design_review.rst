@@ -19,22 +19,22 @@ Plan review
      - With the trip at a fixed level and the starving current PTAT over R, the delay goes as R·C·VDD/T, so no bias closes the window from 20 us (ss_cold, 2.0 V) to a 3.2 us span (ff_hot, 1.6 V).
      - high
      - Trip level I_x·R_x below vdda with R_x matched to the bias resistor, so the delay goes as R_x·C_t.
-     - vtc bench at every corner and both supplies (rows vtc_longest, vtc_span, count_steps); hand check of both ends in the design notes. Result: see the design notes and signoff/pending.
+     - vtc bench at every corner and both supplies (rows vtc_longest, vtc_span, count_steps); hand check of both ends in the design notes (doc/design_notes.md). Result: longest 16.18 us at ss_cold and 1.6 V, span 5.22 us at ff_hot and 2.0 V, deviation at most 3.0 % (schematic).
    * - 2
      - A 4.00 us span is 64 clocks, and the synchronisers make the count ±1, so steps can read 63 while the span passes.
      - medium
      - Fast-end span budget raised, now 5.0 us at ff_hot and 2.0 V.
-     - Row count_steps at ff_hot and 2.0 V. Result: in signoff/pending until the vtc bench meets it there.
+     - Row count_steps at ff_hot and 2.0 V. Result: 64 at ff_hot and 2.0 V, but 63 at ff_hot and 1.6 V, where the reference edge's 63 ns drift crosses a clock edge on a 1.13-clock step (signoff/pending).
    * - 3
      - test_mode falling mid-frame with test_in at 250 mV wakes the part with no field.
      - medium
      - test_mode is synchronised and moves test_sel only inside the precharge; two frames are held after a change.
-     - Icarus bench tb/logic/mode_change_tb.sv toggles test_mode at each of the 320 clocks of a frame and fails on any valid, count or wake change in a held frame. Result: 0 failures in 1.7 million checks. The transistor-level mode-change run at tt is not made yet and stands in signoff/pending.
+     - Icarus bench tb/logic/mode_change_tb.sv toggles test_mode at each of the 320 clocks of a frame and fails on any valid, count or wake change in a held frame. Result: 0 failures in 1.7 million checks. The transistor-level run at tt (tb/mode_change.sp, rows mode_exit_wake and mode_exit_valid) reads 151 in test mode, no wake after the exit, no valid in the held frames and 32 in the first frame after them.
    * - 4
      - A fast ramp starts the beta multiplier through its gate capacitance alone, so a dead start-up circuit passes.
      - medium
      - The startup bench loads the bias with every client gate and adds a run from the zero-current state at full supply; the start-up branch current is printed.
-     - startup bench, both runs, at 0 C and 70 C. Result at tt: 4.6 us (0 C) and 4.3 us (70 C), branch 2.5 and 2.9 nA.
+     - startup bench, both runs, at 0 C and 70 C. Result: at most 4.74 us (ss_cold, 70 C) over every corner, branch 2.0 to 3.7 nA once settled.
    * - 5
      - A carrier that starts 1 us after a conversion start is caught by that frame, so the bench missed the slowest phase.
      - medium
@@ -49,12 +49,12 @@ Plan review
      - With the start-up gate on the wrong node, the zero-state run rests at leakage and settling judged against the current 200 us later passes at once.
      - high
      - Both runs are judged against the live operating point solved at the same corner, supply and temperature, and a final current outside 1 % of it fails.
-     - startup bench: both runs compare with the operating point and report 300 us (the whole run) when the final current is outside the band or below 10 nA. The planted start-up fault is not built yet.
+     - startup bench: both runs compare with the operating point and report 300 us (the whole run) when the final current is outside the band or below 10 nA. The planted fault tests/faults/startup_gate.patch (injector gate on pbias) reads 300 us in both runs at tt and fails ref_settle.
    * - 8
      - A counter that runs only from the signal edge to the reference edge reads 0 for a part with a -5 count offset, so full input gives 63 steps.
      - medium
      - The counter starts at 32 and counts up or down.
-     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures; the row stands in signoff/pending until its bench runs.
+     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures; over 5 mismatch samples at ff_hot and 2.0 V the steps read 64, 64, 63, 62 and 63 (signoff/pending).
 
 Review of the changed plan
 --------------------------
@@ -72,17 +72,17 @@ Review of the changed plan
      - Gating only the comparator's output hides a comparator that has not recovered from the last frame until the release.
      - high
      - The precharge returns both comparators and done lines to low before the release; a channel arms only after a low sample from clock 11 and counts its next rise; nothing is counted until both channels have armed.
-     - Logic bench frames with done lines that clear 0.6 us late and with each line stuck high. Result: 0 failures; a copy of the logic without the arming rule fails 4 checks, and a copy that counts before both channels arm fails 4. The circuit repair of the comparator is not in the cell yet (signoff/pending).
+     - Logic bench frames with done lines that clear 0.6 us late and with each line stuck high. Result: 0 failures; a copy of the logic without the arming rule fails 4 checks, and a copy that counts before both channels arm fails 4. In the circuit, vtc_reset now resets the comparator's inner nodes, and the vtc bench's release_high (frames whose done lines were not both low at the release) is 0 at every corner and supply.
    * - 10
      - The delay falls as the supply rises, so the worst ends are ss_cold at 1.6 V and ff_hot at 2.0 V.
      - medium
      - Hand checks and the mismatch run of the steps moved to those supplies.
-     - VTC rows at both supplies; count_steps_mismatch at ff_hot and 2.0 V.
+     - VTC rows at both supplies; count_steps_mismatch at ff_hot and 2.0 V. Result: the vtc bench runs both supplies at every corner, and the delay falls by 3 to 4 % from 1.6 to 2.0 V as found.
    * - 11
      - With the first cut's curvature the last input steps are about 0.8 of the mean, so 68 clocks of span give only 62 or 63 distinct counts.
      - medium
      - Steps counts distinct counts; fast-end span budget 5.0 us.
-     - Rows count_steps and count_steps_mismatch.
+     - Rows count_steps and count_steps_mismatch. Result: DNL at most 0.21 LSB, but a step is still lost where the reference edge crosses a clock edge (signoff/pending).
    * - 12
      - Leaving test mode after a 250 mV tester level holds wake high with no field.
      - low
@@ -115,29 +115,29 @@ Review of the first circuits
      - The comparator sat in triode at ss_cold and 1.6 V and held its output high.
      - high
      - A comparator with headroom for inputs from vdda down to 0.1 V below the trip level.
-     - vtc bench at ss_cold and 1.6 V. Result: open, in signoff/pending.
+     - vtc bench at ss_cold and 1.6 V, and a DC run of the comparator there. Result: the first stage's load is a 10 nA current source; the output holds low with the ramp 50 mV above the trip level for common levels from 1.10 V to vdda, and the vtc bench converts at ss_cold and 1.6 V (longest 16.18 us).
    * - C4
      - The well junctions of the detector followers and starving devices were missing.
      - medium
      - Kit diodes or their area's capacitance in the schematics.
-     - Open, in signoff/pending.
+     - The starving devices' junctions are drawn as capacitors of the kit's junction capacitance, because the kit diodes carried a false DC current in ngspice (doc/failures.md). The detector followers' junctions are open (signoff/pending).
    * - C5
      - The reference delay moved by 0.2 us while only the signal input swept, through a shared net.
      - low
      - Find and stiffen the net.
-     - Open, in signoff/pending.
+     - The net was vtrip. Both comparator inputs are held once it fires. Result: the reference delay moves 44 to 63 ns over the signal sweep (vtc bench, every corner), against 0.2 us before, and the channel difference stays within 2.4 % of its best-fit line (block bench). The remaining drift still costs a count step at ff_hot (finding 2, signoff/pending).
    * - C6
      - The channel offset was 5.7 counts over 30 samples at tt.
      - high
      - Size the offset-setting devices for 3 counts.
-     - Open, in signoff/pending.
+     - VTC resized: 2.64 counts over 10 samples at tt (block bench). Whole path: 5.8 counts over 8 samples at tt (wake bench), so the detector and gain stage are next (signoff/pending).
    * - C7
      - The logic rail followed a parameter that a supply sweep did not move.
      - low
      - Every deck feeds vdda and vccd from ``{vdd}``.
-     - wake, vtc and startup decks. Result: done.
+     - wake, vtc, mode_change and startup decks. Result: done.
    * - C8
      - The leaf schematics were grids of devices joined only by labels.
      - medium
      - Redraw with wires.
-     - bias, envdet, gain and tmux redrawn, each shown equal to its former netlist by netgen. vtc is open.
+     - bias, envdet, gain and tmux redrawn, each shown equal to its former netlist by netgen; vtc redrawn with the new comparator, its netlist shown equal to the hand netlist it was designed from.

@@ -1,0 +1,60 @@
+// Envelope detector pair as its peak-rectifier law, with the hold capacitor's rise and 50 nA discharge.
+
+`timescale 1ns / 1ps
+
+module hulwake_envdet #(
+  parameter real SLOPE_FACTOR = 1.3,       // n of the followers in weak inversion
+  parameter real COUPLING     = 1.0,       // share of the rf_in amplitude that reaches the follower gate
+  parameter real LEVEL_ZERO   = 0.8,       // follower output with no field, V
+  parameter real RISE_TAU_NS  = 1000.0,
+  parameter real FALL_SLEW    = 25.0e-6,   // bias current over the hold capacitor, V/ns
+  parameter real TEMP_C       = 27.0,
+  parameter real STEP_NS      = 5.0
+) (
+  input  real rf_amplitude,  // carrier peak at rf_in, V
+  output real det_p,
+  output real det_n
+);
+
+  localparam real BOLTZMANN_OVER_Q = 8.617333e-5;
+
+  real n_vt;
+  real target;
+
+  initial begin
+    n_vt  = SLOPE_FACTOR * BOLTZMANN_OVER_Q * (TEMP_C + 273.15);
+    det_p = LEVEL_ZERO;
+    det_n = LEVEL_ZERO;
+  end
+
+  // ln(I0(x)), by its series below 30 and its asymptotic form above
+  function automatic real ln_bessel_i0(input real x);
+    real term;
+    real sum;
+    if (x < 1.0e-9)
+      return 0.0;
+    if (x > 30.0)
+      return x - 0.5 * $ln(2.0 * 3.141592653589793 * x) + $ln(1.0 + 1.0 / (8.0 * x) + 9.0 / (128.0 * x * x));
+    term = 1.0;
+    sum  = 1.0;
+    for (int k = 1; k < 120; k++) begin
+      term = term * (x / (2.0 * k)) * (x / (2.0 * k));
+      sum  = sum + term;
+    end
+    return $ln(sum);
+  endfunction
+
+  // RECTIFIED LEVEL
+  // The follower charges the hold capacitor through its own gm and only
+  // the 50 nA bias discharges it, so a falling carrier is slew limited.
+  always #(STEP_NS) begin
+    target = LEVEL_ZERO + n_vt * ln_bessel_i0(COUPLING * rf_amplitude / n_vt);
+    if (target > det_p)
+      det_p = det_p + (target - det_p) * (1.0 - $exp(-STEP_NS / RISE_TAU_NS));
+    else if (det_p - target > FALL_SLEW * STEP_NS)
+      det_p = det_p - FALL_SLEW * STEP_NS;
+    else
+      det_p = target;
+  end
+
+endmodule

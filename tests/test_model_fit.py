@@ -1,0 +1,123 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import model_fit as fit  # noqa: E402
+import model_run as run  # noqa: E402
+
+
+class DetectorFit(unittest.TestCase):
+    def test_recovers_known_law(self):
+        amplitudes = [0.005, 0.01, 0.02, 0.05, 0.1, 0.2]
+        rises = fit.detector_law(amplitudes, 1.3, 0.9, 27.0)
+        result = fit.fit_detector(amplitudes, rises, 27.0)
+        self.assertAlmostEqual(result["slope_factor"], 1.3, delta=0.01)
+        self.assertAlmostEqual(result["coupling"], 0.9, delta=0.005)
+
+    def test_small_signal_is_square_law(self):
+        n_vt = 1.3 * fit.thermal_voltage(27.0)
+        self.assertAlmostEqual(float(fit.detector_law([0.002], 1.3, 1.0, 27.0)[0]), 0.002 ** 2 / (4 * n_vt), delta=1e-8)
+
+    def test_too_few_rises_fail(self):
+        with self.assertRaises(fit.FitFailed):
+            fit.fit_detector([0.01, 0.1, 0.2], [0.001, -0.001, -0.002], 27.0)
+
+
+class GainFit(unittest.TestCase):
+    def test_recovers_known_tanh(self):
+        inputs = np.linspace(-0.2, 0.2, 41)
+        vt = fit.thermal_voltage(27.0)
+        outputs = 0.25 * np.tanh((inputs - 0.003) / (2 * 1.5 * vt))
+        result = fit.fit_gain(inputs, outputs, 27.0)
+        self.assertAlmostEqual(result["swing"], 0.25, delta=0.002)
+        self.assertAlmostEqual(result["slope_factor"], 1.5, delta=0.01)
+        self.assertAlmostEqual(result["offset"], 0.003, delta=0.0006)
+
+    def test_swapped_outputs_fail(self):
+        inputs = np.linspace(-0.2, 0.2, 41)
+        with self.assertRaises(fit.FitFailed):
+            fit.fit_gain(inputs, -0.25 * np.tanh(inputs / 0.07), 27.0)
+
+
+class DischargeFit(unittest.TestCase):
+    def test_recovers_known_law(self):
+        bodies = np.arange(-1.0, 0.3001, 0.01)
+        currents = fit.discharge_law(bodies, 60e-9, 40e-9, 0.4, 1.0, 27.0)
+        result = fit.fit_discharge(bodies, currents, 27.0)
+        model = fit.discharge_law(bodies, result["weak"], result["starve"], result["body_gain"], result["surface"], 27.0)
+        self.assertLess(np.max(np.abs(model / currents - 1)), 0.005)
+        self.assertAlmostEqual(result["weak"], 60e-9, delta=2e-9)
+
+    def test_flat_current_gives_no_gain(self):
+        bodies = np.arange(-1.0, 0.3001, 0.01)
+        result = fit.fit_discharge(bodies, np.full_like(bodies, 100e-9), 27.0)
+        model = fit.discharge_law([0.0, 0.25], result["weak"], result["starve"], result["body_gain"], result["surface"], 27.0)
+        self.assertAlmostEqual(model[1] / model[0], 1.0, delta=1e-3)
+
+    def test_negative_current_fails(self):
+        with self.assertRaises(fit.FitFailed):
+            fit.fit_discharge([0.0, 0.1, 0.2, 0.3, 0.4], [1e-9, 2e-9, -3e-9, 4e-9, 5e-9], 27.0)
+
+
+class Comparator(unittest.TestCase):
+    def test_recovers_offset_and_delay(self):
+        trip, delay_ns = fit.comparator(1.45 - 0.03 * 0.7, 0.03, 1.45 - 0.08 * 0.7, 0.08)
+        self.assertAlmostEqual(trip, 1.45, places=6)
+        self.assertAlmostEqual(delay_ns, 700.0, places=3)
+
+    def test_order_does_not_matter(self):
+        first = fit.comparator(1.429, 0.0321, 1.4148, 0.0512)
+        second = fit.comparator(1.4148, 0.0512, 1.429, 0.0321)
+        self.assertAlmostEqual(first[0], second[0], places=9)
+        self.assertAlmostEqual(first[1], second[1], places=6)
+
+    def test_equal_slopes_give_mean_level(self):
+        self.assertEqual(fit.comparator(1.40, 0.03, 1.42, 0.0301), (1.41, 0.0))
+
+
+class Gain(unittest.TestCase):
+    def test_slope_magnitude(self):
+        self.assertAlmostEqual(fit.delay_gain([0, 0.125, 0.25], [13.0, 9.0, 5.0]), 32.0)
+        self.assertAlmostEqual(fit.delay_gain([0.25, 0.125, 0], [13.0, 9.0, 5.0]), 32.0)
+
+    def test_error_is_relative_to_transistors(self):
+        self.assertAlmostEqual(fit.gain_error_pct(30.0, 40.0), 25.0)
+        self.assertAlmostEqual(fit.gain_error_pct(40.0, 30.0), 100 / 3)
+
+    def test_missing_delay_fails(self):
+        with self.assertRaises(fit.FitFailed):
+            fit.delay_gain([0, 0.125, 0.25], [13.0, math.nan, 5.0])
+        with self.assertRaises(fit.FitFailed):
+            fit.gain_error_pct(30.0, 0.0)
+
+
+class ModelLog(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "log.txt"
+        path.write_text(text)
+        return path
+
+    def test_delays_per_frame(self):
+        log = run.parse_log(self.write("release 100.0\nsig_done 5100.0 0.1\nrelease 20100.0\n"
+                                       "result 20000.0 40 0\nrelease 40100.0\nsig_done 47100.0 0.2\n"))
+        releases, delays = run.frame_delays(log)
+        self.assertEqual(delays, [5000.0, None, 7000.0])
+        self.assertEqual(run.frame_results(log), {100.0: (40, 0)})
+
+    def test_garbled_log_fails(self):
+        with self.assertRaises(run.ModelFailed):
+            run.parse_log(self.write("release 100.0\nsig_done five\n"))
+        with self.assertRaises(run.ModelFailed):
+            run.parse_log(self.write(""))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -49,3 +49,9 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Seen: the kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) and deep n-well to substrate diode (..._ps2dn) carried a false DC current of several microamps in ngspice at some areas and perimeters, for example -3.8 uA for pw2dn at 108.8 um² and 42.4 um, which moved the p-wells by +30 to -20 mV.
 - Cause: not found. The junctions are reverse-biased and should carry picoamps.
 - Fix: the starving devices' well junctions are drawn as capacitors of the kit's junction capacitance (cj and cjsw of pw2dn and ps2dn) at the working reverse bias, 46.3 fF and 46.6 fF. At tt this agrees with the kit diode's own small-signal capacitance (38.3 fF against 39 fF). Their leakage, picoamps at 70 C against tens of nanoamps in the channels, is left out. The detector followers' wells are not drawn yet.
+
+## A count step lost at ff_hot (open)
+
+- Seen: the vtc bench reads 63 steps at ff_hot and 1.6 V, and 62 to 64 over mismatch samples at ff_hot and 2.0 V (schematic). At 246 mV the signal edge moved 1.13 clocks from the step before while the reference edge moved 4.8 ns across a clock edge, so the count stood still.
+- Cause: the reference edge still drifts 44 to 63 ns over the signal sweep through the shared trip level, and at the fast end a step is only 1.1 to 1.4 clocks, so one crossing of a clock edge by the reference can cancel a step.
+- Attempt 1: a larger capacitor on `vtrip` (32 um and 48 um squares against 16 um), to soak up the comparators' charge. At ff_hot and 1.6 V the drift read 43 ns and 60 ns and the steps 63 and 64, with DNL 0.10 and 0.25 LSB (`signoff sim signoff/hulwake.toml vtc --corner ff_hot --at vdd=1.6` on scratch copies). The drift did not fall, and the one run with 64 steps owes it to where the edges fell against the clock, so the change was not kept.

@@ -29,6 +29,7 @@ module hulwake_vtc_channel #(
 
   real thermal_voltage;
   int  conversion = 0;
+  int  precharge  = 0;  // the release counts conversions, so a late clear keeps its own count
 
   initial begin
     thermal_voltage = BOLTZMANN_OVER_Q * (TEMP_C + 273.15);
@@ -51,10 +52,11 @@ module hulwake_vtc_channel #(
   always @(posedge vtc_reset) begin
     int started;
     conversion++;
-    started = conversion;
+    precharge++;
+    started = precharge;
     ramp = LEVEL_START;
     #(LATE_CLEAR ? LATE_CLEAR_NS : CLEAR_NS);
-    if (started == conversion)
+    if (started == precharge)
       done = 1'b0;
   end
 

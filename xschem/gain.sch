@@ -67,69 +67,70 @@ N 1100 -160 920 -160 {}
 C {lab_pin.sym} 1100 -100 0 0 {name=l2 lab=vssa}
 T {wire estimate} 1115 -105 0 0 0.15 0.15 {}
 T {INPUT PAIR} -240 -60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 0 0 0 {name=M8 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 0 0 0 {name=M8 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 180 -30 180 -70 {}
 N 180 30 180 70 {}
 N 140 0 120 0 {}
 N 120 0 120 110 {}
 N 180 0 250 0 {}
-C {lab_pin.sym} 250 0 0 1 {name=l3 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=M9 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 250 0 0 1 {name=l3 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=M9 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 380 -30 380 -70 {}
 N 380 30 380 70 {}
 N 340 0 320 0 {}
 N 320 0 320 110 {}
 N 380 0 450 0 {}
-C {lab_pin.sym} 450 0 0 1 {name=l4 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=M10 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 450 0 0 1 {name=l4 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=M10 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 580 -30 580 -70 {}
 N 580 30 580 70 {}
 N 540 0 520 0 {}
 N 520 0 520 110 {}
 N 580 0 650 0 {}
-C {lab_pin.sym} 650 0 0 1 {name=l5 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 0 {name=M11 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 650 0 0 1 {name=l5 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 0 {name=M11 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 780 -30 780 -70 {}
 N 780 30 780 70 {}
 N 740 0 720 0 {}
 N 720 0 720 110 {}
 N 780 0 850 0 {}
-C {lab_pin.sym} 850 0 0 1 {name=l6 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=M12 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 850 0 0 1 {name=l6 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=M12 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1100 -30 1100 -70 {}
 N 1100 30 1100 70 {}
 N 1060 0 1040 0 {}
 N 1040 0 1040 150 {}
 N 1100 0 1170 0 {}
-C {lab_pin.sym} 1170 0 0 1 {name=l7 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=M13 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1170 0 0 1 {name=l7 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=M13 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1300 -30 1300 -70 {}
 N 1300 30 1300 70 {}
 N 1260 0 1240 0 {}
 N 1240 0 1240 150 {}
 N 1300 0 1370 0 {}
-C {lab_pin.sym} 1370 0 0 1 {name=l8 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 0 0 0 {name=M14 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1370 0 0 1 {name=l8 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 0 0 0 {name=M14 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1500 -30 1500 -70 {}
 N 1500 30 1500 70 {}
 N 1460 0 1440 0 {}
 N 1440 0 1440 150 {}
 N 1500 0 1570 0 {}
-C {lab_pin.sym} 1570 0 0 1 {name=l9 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=M15 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1570 0 0 1 {name=l9 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=M15 L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1700 -30 1700 -70 {}
 N 1700 30 1700 70 {}
 N 1660 0 1640 0 {}
 N 1640 0 1640 150 {}
 N 1700 0 1770 0 {}
-C {lab_pin.sym} 1770 0 0 1 {name=l10 lab=vdda}
+C {lab_pin.sym} 1770 0 0 1 {name=l10 lab=tail}
 N 180 -70 1700 -70 {}
 N 180 70 820 70 {}
 N 1100 70 1740 70 {}
 N -240 110 720 110 {}
 N -240 150 1640 150 {}
 T {M8 to M11 from det_n, M12 to M15 from det_p, four units a side:} -200 190 0 0 0.2 0.2 {}
-T {LVT, short L, well on vdda, low n} -200 210 0 0 0.2 0.2 {}
+T {LVT, 80 um2 unit for matching, n-well on tail so that the gates} -200 210 0 0 0.2 0.2 {}
+T {do not couple det_p and det_n to vdda at power-up} -200 230 0 0 0.2 0.2 {}
 T {LOADS} -240 250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 820 300 0 0 {name=R1 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 820 400 0 0 {name=R2 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -151,3 +152,8 @@ N 1700 300 1700 520 {}
 N 1720 400 1700 400 {}
 N 1740 230 1860 230 {}
 T {R_L units, 125 mV common level} 1760 330 0 0 0.2 0.2 {}
+N 1300 -160 1100 -160 {}
+C {capa.sym} 1300 -130 0 0 {name=CNW m=1 value=150f footprint=1206 device="well junction"}
+C {lab_pin.sym} 1300 -100 0 0 {name=l11 lab=vssa}
+T {CNW: pair n-well to substrate,} 1400 -150 0 0 0.2 0.2 {}
+T {kit nwell cj, cjsw at 0.8 V} 1400 -130 0 0 0.2 0.2 {}

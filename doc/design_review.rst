@@ -120,7 +120,7 @@ Review of the first circuits
      - The well junctions of the detector followers and starving devices were missing.
      - medium
      - Kit diodes or their area's capacitance in the schematics.
-     - The starving devices' junctions are drawn as capacitors of the kit's junction capacitance, because the kit diodes carried a false DC current in ngspice (doc/failures.md). The detector followers' junctions are open (signoff/pending).
+     - The starving devices' and the detector followers' junctions are drawn as capacitors of the kit's junction capacitance at their working bias, because the kit diodes carried a false DC current in ngspice (doc/failures.md).
    * - C5
      - The reference delay moved by 0.2 us while only the signal input swept, through a shared net.
      - low
@@ -130,7 +130,7 @@ Review of the first circuits
      - The channel offset was 5.7 counts over 30 samples at tt.
      - high
      - Size the offset-setting devices for 3 counts.
-     - VTC resized: 2.64 counts over 10 samples at tt (block bench). Whole path: 5.8 counts over 8 samples at tt (wake bench), so the detector and gain stage are next (signoff/pending).
+     - VTC, detector followers, sink mirror and gain pair resized. Whole path over 30 samples at tt (wake bench, doc/records/wake_mismatch_tt.txt): zero field 31.6 ± 2.6 counts, 10 mV 32.5 ± 2.4 (6.4 sigma under 48), 100 mV 84.7 ± 5.4 (6.9 sigma over 48).
    * - C7
      - The logic rail followed a parameter that a supply sweep did not move.
      - low

@@ -50,6 +50,13 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Cause: not found. The junctions are reverse-biased and should carry picoamps.
 - Fix: the starving devices' well junctions are drawn as capacitors of the kit's junction capacitance (cj and cjsw of pw2dn and ps2dn) at the working reverse bias, 46.3 fF and 46.6 fF. At tt this agrees with the kit diode's own small-signal capacitance (38.3 fF against 39 fF). Their leakage, picoamps at 70 C against tens of nanoamps in the channels, is left out. The detector followers' wells are not drawn yet.
 
+## Channel offset twice the plan
+
+- Seen: over 8 mismatch samples at tt the zero-field count spread from 26 to 44 (sigma 5.8 counts) against a threshold of 48, and the first circuits' 30-sample run had sigma 5.7 at 10 mV (wake bench, schematic).
+- Cause: the VTC's starving units and the detector followers, their sink mirror and the gain pair were sized for current, not for matching. By Pelgrom shares the front end gave 3.8 counts and the VTC 2.5.
+- Fix: the VTC units went to W4 L8, the followers from low-threshold W20 L1 to standard W20 L1 (a smaller matching constant at the same gate load on the 1 pF coupling capacitor), the sink mirror to W12 L6 and the gain pair to L2 with its n-well on the tail. Larger followers cut the 100 mV detector output from 44 mV to 17 to 30 mV, and a larger pair kicked the detector outputs up at power-up so that the followers stayed off for about 55 us at ss_cold, so both stopped there. Over 30 samples at tt the zero-field count is 31.6 ± 2.6 and the 10 mV count 32.5 ± 2.4, 6.4 sigma under 48, and the 100 mV count 84.7 ± 5.4, 6.9 sigma over it (doc/records/wake_mismatch_tt.txt). The gain stage's gain fell from 3.1 to 2.8 with the longer pair.
+- The followers' well junctions are drawn as capacitors for the same reason as the VTC's (64 fF p-well to deep n-well, 69 fF deep n-well to substrate, each at its working bias).
+
 ## A count step lost at ff_hot (open)
 
 - Seen: the vtc bench reads 63 steps at ff_hot and 1.6 V, and 62 to 64 over mismatch samples at ff_hot and 2.0 V (schematic). At 246 mV the signal edge moved 1.13 clocks from the step before while the reference edge moved 4.8 ns across a clock edge, so the count stood still.

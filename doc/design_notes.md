@@ -21,7 +21,7 @@ The R·C product moves from 0.74 to 1.29 of typical over the res and cap corners
 
 The corners do not scale the delay by R·C alone, because the comparator's early switching and the mirror ratios move with the devices too, so the bench sits inside the hand figures at both ends.
 
-The span at tt is 7.44 us at 1.6 V and 7.17 us at 2.0 V, 56 % of the zero-input delay. The body effect in weak inversion moves the current as exp(ΔV_T/(n·V_t)), so the span fraction falls as the temperature rises. At 70 C V_t is 14 % larger than at 27 C, and we carry a fraction near 50 % to ff_hot as an estimate. That gives about 4.8 us at ff_hot and 2.0 V against the bench's 5.22 us, so the hand figure is pessimistic by about 9 %, and the fast end has only 4 % over its 5.0 us budget. The slow end has 1.3 us to spare against the 17.5 us budget on the schematic. The extracted core's delays are 18 to 22 % longer than the schematic's until its wiring is tightened, which spends that margin and more (doc/failures.md has no entry for it yet because the core is not in the path).
+The span at tt is 7.44 us at 1.6 V and 7.17 us at 2.0 V, 56 % of the zero-input delay. The body effect in weak inversion moves the current as exp(ΔV_T/(n·V_t)), so the span fraction falls as the temperature rises. At 70 C V_t is 14 % larger than at 27 C, and we carry a fraction near 50 % to ff_hot as an estimate. That gives about 4.8 us at ff_hot and 2.0 V against the bench's 5.22 us, so the hand figure is pessimistic by about 9 %, and the fast end has only 4 % over its 5.0 us budget. The slow end has 1.3 us to spare against the 17.5 us budget on the schematic. The extracted core's delays are 18 to 22 % longer than the schematic's until its wiring is tightened, which spends that margin and more.
 
 ## Carrier start phase
 

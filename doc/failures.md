@@ -57,6 +57,12 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Fix: the VTC units went to W4 L8, the followers from low-threshold W20 L1 to standard W20 L1 (a smaller matching constant at the same gate load on the 1 pF coupling capacitor), the sink mirror to W12 L6 and the gain pair to L2 with its n-well on the tail. Larger followers cut the 100 mV detector output from 44 mV to 17 to 30 mV, and a larger pair kicked the detector outputs up at power-up so that the followers stayed off for about 55 us at ss_cold, so both stopped there. Over 30 samples at tt the zero-field count is 31.6 ± 2.6 and the 10 mV count 32.5 ± 2.4, 6.4 sigma under 48, and the 100 mV count 84.7 ± 5.4, 6.9 sigma over it (doc/records/wake_mismatch_tt.txt). The gain stage's gain fell from 3.1 to 2.8 with the longer pair.
 - The followers' well junctions are drawn as capacitors for the same reason as the VTC's (64 fF p-well to deep n-well, 69 fF deep n-well to substrate, each at its working bias).
 
+## Extracted VTC core too slow at ss_cold (open)
+
+- Seen: the extracted core's delays run 18 to 22 % over the schematic's. At ss_cold and 1.6 V the zero-input edge falls after the 19.5 us window, so core_span has no value there, and at ss_cold and 2.0 V the longest delay is 19.18 us against 18 us (`signoff run signoff/vtc_core.toml`, extracted).
+- Cause: the first layout routes nets that leave a row on metal2 trunks at the cell's left and right margins. They add about 40 fF to each comparator's inner nodes and 382 fF to each ramp. With the comparator nodes' wiring removed from the extracted netlist, the ss_cold 1.6 V delay falls to 17.35 us, and with only the ramps' removed to 18.59 us (plain ngspice on the extracted netlist).
+- Fix: open. Local trunks beside the comparator rows, and a shorter ramp route, before the core replaces the schematic in the path.
+
 ## A count step lost at ff_hot (open)
 
 - Seen: the vtc bench reads 63 steps at ff_hot and 1.6 V, and 62 to 64 over mismatch samples at ff_hot and 2.0 V (schematic). At 246 mV the signal edge moved 1.13 clocks from the step before while the reference edge moved 4.8 ns across a clock edge, so the count stood still.

@@ -32,7 +32,7 @@ Figures from `signoff sim signoff/hulwake.toml BENCH` at the corner named, on th
 | VTC deviation from best-fit line | at most 8 % (stretch 4 %) | 3.00 % | ss_cold, 1.6 V, vtc |
 | Untrimmed DNL | at most 0.8 LSB | 0.21 LSB | ss_cold, 2.0 V, vtc |
 | Count steps | at least 64 | 63 (not met) | ff_hot, 1.6 V, vtc; 64 at the other five |
-| Count steps over 8 mismatch samples | at least 64 | 62 (not met) | ff_hot, 2.0 V, vtc, 5 samples run |
+| Count steps over 8 mismatch samples | at least 64 | 63 (not met, 2 of 8 samples) | ff_hot, 2.0 V, vtc |
 | Wake set, 100 mV peak | at most 50 us | 36.4 us | every corner, wake, slowest carrier phase |
 | Wake clear, 10 mV peak | clear over at least 60 us | clear over 62 us | every corner, wake |
 | Wake set and clear over 8 mismatch samples | as above | 36.4 us, clear over 62 us | tt, wake |

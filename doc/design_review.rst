@@ -54,7 +54,7 @@ Plan review
      - A counter that runs only from the signal edge to the reference edge reads 0 for a part with a -5 count offset, so full input gives 63 steps.
      - medium
      - The counter starts at 32 and counts up or down.
-     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures; over 5 mismatch samples at ff_hot and 2.0 V the steps read 64, 64, 63, 62 and 63 (signoff/pending).
+     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures; over the 8 mismatch samples at ff_hot and 2.0 V in CI, 2 read 63 and the rest 64 (signoff/pending).
 
 Review of the changed plan
 --------------------------

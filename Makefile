@@ -11,7 +11,7 @@ include rtl/rules.mk
 include layout/rules.mk
 include model/rules.mk
 
-.PHONY: all netlists wake phase-sweep wake-mismatch crossings test measure-test signoff clean
+.PHONY: all netlists wake phase-sweep wake-mismatch crossings crossings-wake-table test measure-test signoff clean
 
 # NETLISTS
 
@@ -71,7 +71,15 @@ crossings: netlists rtl
 	for bench in startup wake vtc; do \
 	  signoff sim tb/crossings.toml $$bench --samples 0 >> doc/records/crossings.txt || true; \
 	done
-	@grep -E '^row|^[a-z]+ [a-z_0-9]+:' doc/records/crossings.txt | cut -c1-200
+	@$(MAKE) --no-print-directory crossings-wake-table >> doc/records/crossings.txt
+	@grep -E '^[a-z]+ [a-z_0-9]+:|^corner|^[a-z_0-9]+ [0-9.e+-]+ ' doc/records/crossings.txt | cut -c1-200
+
+crossings-wake-table:
+	@echo "corner analog_supply_ua set_us clear_us"
+	@for run in build/signoff/crossings.sim.wake/spec/wake/*; do \
+	  printf '%s %s\n' "$${run##*/}" \
+	    "$$(awk '$$1 == "set_us" || $$1 == "clear_us" || $$1 == "analog_supply_ua" {printf "%s ", $$3}' $$run/run.log)"; \
+	done
 
 # TESTS
 

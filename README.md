@@ -48,6 +48,8 @@ The logic is reported apart from the analog current: 107 uW at 16 MHz at the typ
 
 Beside these, the wake bench at tt reads 100.0 mV and 10.0 mV peak at `rf_in`, 42.7 mV of detector difference and 111 mV at the gain outputs with the 100 mV carrier, and frame counts of 85 (100 mV) and 33 (10 mV), against 103 and 33 at ss_cold and 69 and 33 at ff_hot. Over 30 mismatch samples at tt the zero-field count is 31.6 ± 2.6, the 10 mV count 32.5 ± 2.4 and the 100 mV count 84.7 ± 5.4, so the threshold of 48 sits 6.4 and 6.9 standard deviations from them (doc/records/wake_mismatch_tt.txt). The start-up branch draws 2.0 to 3.7 nA once settled (startup, every corner).
 
+The benches were also run once at the crossings of the ranges (ss at 2.0 V and 0 C, ff at 1.6 V and 70 C, ss devices with low R and C, ff devices with high R and C; `make crossings`, doc/records/crossings.txt, schematic). Every block works there: the reference settles within 5.3 us, wake sets in 36.4 us and stays clear over 62 us, the supply stays under 1.8 uA and the longest delay is 16.79 us, but the count steps read 63 at two of them, as at ff_hot and 1.6 V.
+
 ## Tools
 
 The project needs these on the path: `signoff` (the project's sign-off command), ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Python 3 and GNU make, with the sky130A kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.

@@ -125,7 +125,7 @@ Review of the first circuits
      - The reference delay moved by 0.2 us while only the signal input swept, through a shared net.
      - low
      - Find and stiffen the net.
-     - The net was vtrip. Both comparator inputs are held once it fires. Result: the reference delay moves 44 to 63 ns over the signal sweep (vtc bench, every corner), against 0.2 us before, and the channel difference stays within 2.4 % of its best-fit line (block bench). The remaining drift still costs a count step at ff_hot (finding 2, signoff/pending).
+     - The net was vtrip. Both comparator inputs are held once it fires. Result: the reference delay moves 44 to 63 ns over the signal sweep (vtc bench, every corner), against 0.2 us before, and the channel difference stays within 2.4 % of its best-fit line (a block bench of bias, tmux and vtc run outside the project and not committed; schematic). The remaining drift still costs a count step at ff_hot (finding 2, signoff/pending).
    * - C6
      - The channel offset was 5.7 counts over 30 samples at tt.
      - high

@@ -24,11 +24,11 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 
 - Seen: in a test-mode probe of bias, tmux and vtc at ss_cold and 1.6 V, no conversion happened. During the precharge the comparator's tail sat at 0.649 V and its diode node at 0.650 V, and the wake bench read 32 in every frame there (schematic, `signoff sim signoff/hulwake.toml wake --corner ss_cold`).
 - Cause: the NMOS input pair (about 0.73 V of gate-source drop at 40 nA) on a PMOS diode load (about 0.96 V) has no room when both inputs sit within 0.4 V of a 1.6 V supply at the slow corner, so the pair runs in triode and the output stays high.
-- Fix: the first stage's load is now a 10 nA PMOS current source, a quarter of the 40 nA tail, with no diode drop to pay. At ss_cold and 1.6 V the output stays low with the ramp 50 mV above the trip level and switches with it 50 mV below, for common levels from 1.10 V up to vdda (block bench of bias, tmux and vtc, schematic).
+- Fix: the first stage's load is now a 10 nA PMOS current source, a quarter of the 40 nA tail, with no diode drop to pay. At ss_cold and 1.6 V the output stays low with the ramp 50 mV above the trip level and switches with it 50 mV below, for common levels from 1.10 V up to vdda (a block bench of bias, tmux and vtc in test mode, run outside the project and not committed; schematic).
 
 ## Comparator still high at the release
 
-- Seen: after a frame whose ramp had run far past the trip level, the done lines took 0.47 to 1.13 us to fall, past the 0.5 us precharge (block bench at tt, schematic, first cell).
+- Seen: after a frame whose ramp had run far past the trip level, the done lines took 0.47 to 1.13 us to fall, past the 0.5 us precharge (a block bench of bias, tmux and vtc run outside the project and not committed; tt, schematic, first cell).
 - Cause: the comparator started each precharge heavily overdriven, and nothing reset its inner nodes.
 - Fix: `vtc_reset` pulls the first stage's output high and the second stage's output low, and switches driven by the output hold both comparator inputs once it fires. Both done lines are at 0 V before every release at every corner and supply, including the frame after a 40 us full-scale frame.
 
@@ -42,7 +42,7 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 
 - Seen: with the reference p-well grounded, the reference delay moved from 13.07 to 13.28 us while only the signal input swept 0 to 250 mV (tt, 1.6 V, schematic, first cell).
 - Cause: the trip level `vtrip` has about 2 MOhm behind it. After one comparator fired, its trip-side input went into triode as its tail followed the falling ramp, and its gate charge dragged `vtrip` by about 25 mV under the other channel.
-- Fix: both inputs of a comparator are held once it fires, a 0.5 pF capacitor holds the trip side, and nothing in the comparators loads `ib_vtc` any more. The reference delay now moves by 60 to 80 ns over the signal sweep at every corner, and the difference between the channels stays within 2.4 % of its best-fit line (block bench, schematic).
+- Fix: both inputs of a comparator are held once it fires, a 0.5 pF capacitor holds the trip side, and nothing in the comparators loads `ib_vtc` any more. The reference delay now moves by 60 to 80 ns over the signal sweep at every corner, and the difference between the channels stays within 2.4 % of its best-fit line (a block bench of bias, tmux and vtc run outside the project and not committed; schematic).
 
 ## Well junctions as capacitors
 

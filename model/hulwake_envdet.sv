@@ -22,9 +22,10 @@ module hulwake_envdet #(
   real target;
 
   initial begin
-    n_vt  = SLOPE_FACTOR * BOLTZMANN_OVER_Q * (TEMP_C + 273.15);
-    det_p = LEVEL_ZERO;
-    det_n = LEVEL_ZERO;
+    n_vt   = SLOPE_FACTOR * BOLTZMANN_OVER_Q * (TEMP_C + 273.15);
+    target = LEVEL_ZERO;
+    det_p  = LEVEL_ZERO;
+    det_n  = LEVEL_ZERO;
   end
 
   // ln(I0(x)), by its series below 30 and its asymptotic form above
@@ -45,10 +46,15 @@ module hulwake_envdet #(
   endfunction
 
   // RECTIFIED LEVEL
+  // The series is summed only when the amplitude changes, because it is
+  // far slower than a step.
+  always @(rf_amplitude)
+    target = LEVEL_ZERO + n_vt * ln_bessel_i0(COUPLING * rf_amplitude / n_vt);
+
+  // HOLD CAPACITOR
   // The follower charges the hold capacitor through its own gm and only
   // the 50 nA bias discharges it, so a falling carrier is slew limited.
   always #(STEP_NS) begin
-    target = LEVEL_ZERO + n_vt * ln_bessel_i0(COUPLING * rf_amplitude / n_vt);
     if (target > det_p)
       det_p = det_p + (target - det_p) * (1.0 - $exp(-STEP_NS / RISE_TAU_NS));
     else if (det_p - target > FALL_SLEW * STEP_NS)

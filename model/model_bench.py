@@ -38,9 +38,11 @@ def fit_parameters(corner, law, law_folder, trip, detector, gain, gain_folder):
     report = {}
 
     # DETECTOR
-    zero, zero_level, rise_tau_ns, fall_slew = decks.need(
-        detector, ["det_zero", "det_zero_level", "rise_tau_ns", "fall_slew_v_per_us"], "detector")
-    levels = decks.need(detector, [f"level{k}" for k in range(len(decks.DETECTOR_STEPS))] + ["level_100mv"], "detector")
+    zero, zero_level, output_zero, rise_tau_ns, fall_slew = decks.need(
+        detector, ["det_zero", "det_zero_level", "output_zero", "rise_tau_ns", "fall_slew_v_per_us"], "detector")
+    steps = range(len(decks.DETECTOR_STEPS))
+    levels = decks.need(detector, [f"level{k}" for k in steps] + ["level_100mv"], "detector")
+    outputs = decks.need(detector, [f"output{k}" for k in steps] + ["output_100mv"], "detector")
     amplitudes = decks.DETECTOR_STEPS + [0.1]
     rises = [level - zero for level in levels]
     detector_fit = fit.fit_detector(amplitudes, rises, temp)
@@ -53,9 +55,9 @@ def fit_parameters(corner, law, law_folder, trip, detector, gain, gain_folder):
     # GAIN STAGE
     transfer = decks.read_table(gain_folder / "gain_transfer.txt", ["v-sweep", "v(gain_p)", "v(gain_n)"])
     inputs = [row[0] for row in transfer]
-    outputs = [row[1] - row[2] for row in transfer]
+    differences = [row[1] - row[2] for row in transfer]
     commons = [(row[1] + row[2]) / 2 for row in transfer]
-    gain_fit = fit.fit_gain(inputs, outputs, temp)
+    gain_fit = fit.fit_gain(inputs, differences, temp)
     corner_hz, = decks.need(gain, ["corner_hz"], "gain")
     if not corner_hz > 0:
         raise fit.FitFailed("gain: no bandwidth")
@@ -63,6 +65,14 @@ def fit_parameters(corner, law, law_folder, trip, detector, gain, gain_folder):
                       GAIN_OFFSET=gain_fit["offset"], GAIN_LEVEL_COMMON=commons[len(commons) // 2],
                       GAIN_TAU_NS=1e9 / (2 * np.pi * corner_hz))
     report["gain"] = gain_fit
+
+    # DETECTOR AND GAIN TOGETHER
+    # The two fits in a row, against the gain stage's outputs in the
+    # detector run.
+    chain = fit.chain_output(amplitudes, detector_fit, gain_fit, temp)
+    measured = np.array(outputs) - output_zero
+    report["chain"] = {"outputs_v": measured.tolist(), "model_v": chain.tolist(),
+                       "worst_v": float(np.max(np.abs(chain - measured)))}
 
     # VTC
     trip_level, capacitance = decks.need(law, ["trip_level", "timing_capacitance"], "vtc_law")
@@ -146,7 +156,9 @@ def main():
     print(f"count_10mv = {counts[0.01]}")
     print(f"count_100mv = {counts[0.1]}")
     print(f"det_slope_factor = {parameters['DET_SLOPE_FACTOR']:.4g}")
+    print(f"det_coupling = {parameters['DET_COUPLING']:.4g}")
     print(f"det_fit_error_pct = {100 * report['detector']['worst_relative']:.3g}")
+    print(f"chain_error_mv = {1000 * report['chain']['worst_v']:.3g}")
     print(f"gain_swing_mv = {1000 * parameters['GAIN_SWING']:.4g}")
     print(f"timing_capacitance_pf = {1e12 * parameters['SIG_CAPACITANCE']:.4g}")
     print(f"weak_current_na = {1e9 * parameters['SIG_CURRENT_WEAK']:.4g}")

@@ -183,67 +183,111 @@ tran 5n {stop:.9g} 0 20n
 
 
 # DETECTOR
-# A 13.56 MHz carrier through 50 Ohm at stepped amplitudes. The hold
-# capacitor settles in several microseconds, so each level is extrapolated
+# A 13.56 MHz carrier through 50 Ohm at stepped amplitudes over the
+# detector's whole range, 5 mV to 1 V peak. Each level is extrapolated
 # from three equally spaced averages as a single exponential. The 100 mV
-# step and its removal also give the rise and the fall.
+# step from zero field and its removal also give the rise and the fall.
+# The gain stage's outputs are read at the same moments, so the fitted
+# chain can be held against them.
+
+# The gate bias reaches the followers through megaohms from ib_env, which
+# settles only some 80 us after the supply ramp, so the zero-field level
+# is read at DETECTOR_SETTLE and the first carrier starts there. A strong
+# carrier leaves a recovery of some 10 uV that lasts tens of
+# microseconds, so the small steps come first, straight from zero field.
+DETECTOR_SETTLE = 90e-6
+
+# The rise at 5 mV is 0.13 mV on a 0.44 V node. The default reltol of
+# 1e-3 leaves some 30 uV of integration error in that level, so the
+# detector deck runs at 1e-4.
+DETECTOR_RELTOL = 1e-4
 
 CARRIER_HZ = 13.56e6
-DETECTOR_STEPS = [0.005, 0.01, 0.02, 0.05, 0.2, 0.4]
+DETECTOR_SMALL = [0.005, 0.01, 0.02, 0.05]
+DETECTOR_LARGE = [0.2, 0.4, 0.7, 1.0]
+DETECTOR_STEPS = DETECTOR_SMALL + DETECTOR_LARGE
 STEP_HOLD = 24e-6
+STEP_GAP = 20e-6
 
 
-def settled(name, end, spacing):
-    """ngspice lines that extrapolate `difference` to its settled value at a step that ends at end."""
+def settled(name, end, spacing, vector="difference"):
+    """ngspice lines that extrapolate a vector to its settled value at a step that ends at end.
+
+    Only a decay that shrinks to 0.6 or less from one spacing to the
+    next is extrapolated; anything else (a level already settled, or a
+    slow drift) keeps the last average."""
     lines = []
     for k in range(3):
         moment = end - (2 - k) * spacing
-        lines.append(f"meas tran {name}_s{k} avg difference from={moment - 1e-6:.9g} to={moment:.9g}")
-    lines.append(f"let {name}_bend = {name}_s0 + {name}_s2 - 2*{name}_s1")
+        lines.append(f"meas tran {name}_s{k} avg {vector} from={moment - 1e-6:.9g} to={moment:.9g}")
+    lines.append(f"let {name}_d1 = {name}_s1 - {name}_s0")
+    lines.append(f"let {name}_d2 = {name}_s2 - {name}_s1")
     lines.append(f"let {name} = {name}_s2")
-    lines.append(f"if abs({name}_bend) gt 1e-7\n"
-                 f"  let {name} = ({name}_s0*{name}_s2 - {name}_s1*{name}_s1)/{name}_bend\n"
+    lines.append(f"if {name}_d1*{name}_d2 gt 0\n"
+                 f"  if abs({name}_d2) lt 0.6*abs({name}_d1)\n"
+                 f"    let {name} = {name}_s2 + {name}_d2*{name}_d2/({name}_d1 - {name}_d2)\n"
+                 f"  end\n"
                  f"end")
     return lines
 
 
 def detector_deck(corner):
     vdd = corner.vdd
-    envelope = ["0 0 30u 0 30.001u 0.1 70u 0.1 70.001u 0"]
-    measures = ["meas tran zero_level avg difference from=28u to=30u",
-                "meas tran det_zero_level avg v(det_n) from=28u to=30u",
-                *settled("level_100mv", 70e-6, 12.5e-6),
-                "let rise_mark = zero_level + 0.632*(level_100mv - zero_level)",
-                "meas tran t_rise when difference=rise_mark rise=1 td=30u",
-                "meas tran level_at_removal avg difference from=69u to=70u",
-                "let fall_high = zero_level + 0.8*(level_at_removal - zero_level)",
-                "let fall_low = zero_level + 0.4*(level_at_removal - zero_level)",
-                "meas tran t_fall_high when difference=fall_high fall=1 td=70u",
-                "meas tran t_fall_low when difference=fall_low fall=1 td=70u",
-                "let rise_tau_ns = 1e9*(t_rise - 30u)",
-                "let fall_slew_v_per_us = 0.4*(level_at_removal - zero_level)/(1e6*(t_fall_low - t_fall_high))",
+    envelope = ["0 0"]
+    measures = [f"meas tran zero_level avg difference from={DETECTOR_SETTLE - 2e-6:.9g} to={DETECTOR_SETTLE:.9g}",
+                f"meas tran det_zero_level avg v(det_n) from={DETECTOR_SETTLE - 2e-6:.9g} to={DETECTOR_SETTLE:.9g}",
+                f"meas tran output_zero avg output from={DETECTOR_SETTLE - 2e-6:.9g} to={DETECTOR_SETTLE:.9g}",
                 "let det_zero = zero_level",
-                "print det_zero det_zero_level level_100mv rise_tau_ns fall_slew_v_per_us"]
-    start = 82e-6
-    previous = 0
-    for k, amplitude in enumerate(DETECTOR_STEPS):
-        envelope.append(f"{start:.9g} {previous} {start + 1e-9:.9g} {amplitude}")
-        stop = start + STEP_HOLD
-        measures += settled(f"level{k}", stop, STEP_HOLD / 3)
-        measures.append(f"print level{k}")
-        start, previous = stop, amplitude
+                "print det_zero det_zero_level output_zero"]
+
+    def steps(first, start, amplitudes):
+        previous = 0
+        for k, amplitude in enumerate(amplitudes, first):
+            envelope.append(f"{start:.9g} {previous} {start + 1e-9:.9g} {amplitude}")
+            stop = start + STEP_HOLD
+            measures.extend(settled(f"level{k}", stop, STEP_HOLD / 3))
+            measures.extend(settled(f"output{k}", stop, STEP_HOLD / 3, "output"))
+            measures.append(f"print level{k} output{k}")
+            start, previous = stop, amplitude
+        envelope.append(f"{start:.9g} {previous} {start + 1e-9:.9g} 0")
+        return start + STEP_GAP
+
+    # SMALL STEPS
+    start = steps(0, DETECTOR_SETTLE, DETECTOR_SMALL)
+
+    # RISE AND FALL AT 100 MV
+    on, off = start, start + 40e-6
+    envelope.append(f"{on:.9g} 0 {on + 1e-9:.9g} 0.1 {off:.9g} 0.1 {off + 1e-9:.9g} 0")
+    measures += [f"meas tran zero_before avg difference from={on - 2e-6:.9g} to={on:.9g}",
+                 *settled("level_100mv", off, 12.5e-6),
+                 *settled("output_100mv", off, 12.5e-6, "output"),
+                 "let rise_mark = zero_before + 0.632*(level_100mv - zero_before)",
+                 f"meas tran t_rise when difference=rise_mark rise=1 td={on:.9g}",
+                 f"meas tran level_at_removal avg difference from={off - 1e-6:.9g} to={off:.9g}",
+                 "let fall_high = zero_level + 0.8*(level_at_removal - zero_level)",
+                 "let fall_low = zero_level + 0.4*(level_at_removal - zero_level)",
+                 f"meas tran t_fall_high when difference=fall_high fall=1 td={off:.9g}",
+                 f"meas tran t_fall_low when difference=fall_low fall=1 td={off:.9g}",
+                 f"let rise_tau_ns = 1e9*(t_rise - {on:.9g})",
+                 "let fall_slew_v_per_us = 0.4*(level_at_removal - zero_level)/(1e6*(t_fall_low - t_fall_high))",
+                 "print level_100mv output_100mv rise_tau_ns fall_slew_v_per_us"]
+
+    # LARGE STEPS
+    stop = steps(len(DETECTOR_SMALL), off + STEP_GAP, DETECTOR_LARGE) - STEP_GAP
     return prefix("hulwake model: detector response to carrier amplitude", corner) + SUPPLY.format(vdd=vdd) + f"""
 Venvelope envelope 0 PWL({' '.join(envelope)})
 Bcarrier carrier 0 V=v(envelope)*sin(2*3.141592653589793*{CARRIER_HZ}*time)
 Rsource carrier rf_in 50
 xenvdet vdda 0 rf_in ib_env det_p det_n envdet
 xgain vdda 0 ib_gain det_p det_n gain_p gain_n gain
-.save v(det_p) v(det_n)
+.options reltol={DETECTOR_RELTOL:g}
+.save v(det_p) v(det_n) v(gain_p) v(gain_n)
 
 .control
 set num_threads=1
-tran 2n {start:.9g} 0 2n
+tran 2n {stop:.9g} 0 2n
 let difference = v(det_p) - v(det_n)
+let output = v(gain_p) - v(gain_n)
 {chr(10).join(measures)}
 .endc
 .end

@@ -16,12 +16,13 @@ def thermal_voltage(temp_c):
 # DETECTOR
 # ΔV = n·Vt·ln(I0(k·A/(n·Vt))), fitted for n and the coupling k on a grid,
 # each point weighted by its own size so the 5 mV point counts as much as
-# the 400 mV one.
+# the 1 V one.
 
 def ln_bessel_i0(x):
     x = np.asarray(x, dtype=float)
     small = np.log(np.i0(np.minimum(x, 30.0)))
-    large = x - 0.5 * np.log(2 * math.pi * np.maximum(x, 1e-9)) + np.log(1 + 1 / (8 * np.maximum(x, 1e-9)))
+    safe = np.maximum(x, 1e-9)
+    large = x - 0.5 * np.log(2 * math.pi * safe) + np.log(1 + 1 / (8 * safe) + 9 / (128 * safe * safe))
     return np.where(x > 30.0, large, small)
 
 
@@ -40,13 +41,15 @@ def fit_detector(amplitudes, rises, temp_c):
     amplitudes, rises = amplitudes[kept], rises[kept]
     if len(amplitudes) < 3:
         raise FitFailed("detector: fewer than three amplitudes gave a positive rise")
+    couplings = np.arange(0.4, 1.2, 0.0025)
     best = None
     for slope_factor in np.arange(0.8, 3.0, 0.005):
-        for coupling in np.arange(0.4, 1.2, 0.0025):
-            model = detector_law(amplitudes, slope_factor, coupling, temp_c)
-            error = np.sum(((model - rises) / rises) ** 2)
-            if best is None or error < best[0]:
-                best = (error, slope_factor, coupling)
+        n_vt = slope_factor * thermal_voltage(temp_c)
+        model = n_vt * ln_bessel_i0(np.outer(couplings, amplitudes) / n_vt)
+        errors = np.sum(((model - rises) / rises) ** 2, axis=1)
+        pick = int(np.argmin(errors))
+        if best is None or errors[pick] < best[0]:
+            best = (errors[pick], slope_factor, couplings[pick])
     error, slope_factor, coupling = best
     worst = np.max(np.abs(detector_law(amplitudes, slope_factor, coupling, temp_c) / rises - 1))
     return {"slope_factor": float(slope_factor), "coupling": float(coupling), "worst_relative": float(worst)}
@@ -77,6 +80,16 @@ def fit_gain(inputs, outputs, temp_c):
         raise FitFailed("gain: the fitted swing is not positive; the outputs may be swapped")
     return {"swing": float(swing), "slope_factor": float(slope_factor), "offset": float(offset),
             "rms_error": float(math.sqrt(error / len(inputs)))}
+
+
+# DETECTOR AND GAIN
+# The static gain-stage output difference for a carrier amplitude, from
+# the two fitted laws in a row.
+
+def chain_output(amplitudes, detector_fit, gain_fit, temp_c):
+    rises = detector_law(amplitudes, detector_fit["slope_factor"], detector_fit["coupling"], temp_c)
+    n_vt = gain_fit["slope_factor"] * thermal_voltage(temp_c)
+    return gain_fit["swing"] * np.tanh((rises - gain_fit["offset"]) / (2 * n_vt))
 
 
 # VTC DISCHARGE LAW

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import numpy as np
 import model_run as run
 
 SET_WINDOW_US = 56.0
+SET_LIMIT_US = 50.0
 
 
 def fail(message):
@@ -15,36 +17,96 @@ def fail(message):
 
 # COUNT AGAINST CARRIER AMPLITUDE
 # Rising amplitudes, each held four frames from a frame's precharge; the
-# last frame of each is read.
+# last frame of each is read. A second run in finer steps finds the
+# smallest amplitude that wakes.
 
-def amplitude_record(image, folder):
-    amplitudes = np.geomspace(0.005, 1.0, 41)
-    hold = 4
+HEADLINE_MV = [5, 10, 20, 50, 100, 250, 500, 1000]
+HOLD_FRAMES = 4
+THRESHOLD = 48
+
+
+def amplitude_counts(image, folder, name, amplitudes):
+    """Count and wake in the last held frame of each amplitude."""
     schedule = [(0.0, 0.0, 0.0, 0)]
     for k, amplitude in enumerate(amplitudes):
-        schedule.append((run.release_ns(1 + hold * k) - 400.0, amplitude, 0.0, 0))
-    stop = run.release_ns(1 + hold * len(amplitudes)) + 100.0
-    results = run.frame_results(run.run_model(image, "amplitude", schedule, stop, folder))
-    print("amplitude_mv count wake")
-    counts = []
+        schedule.append((run.release_ns(1 + HOLD_FRAMES * k) - 400.0, amplitude, 0.0, 0))
+    stop = run.release_ns(1 + HOLD_FRAMES * len(amplitudes)) + 100.0
+    results = run.frame_results(run.run_model(image, name, schedule, stop, folder, threshold=THRESHOLD))
+    readings = []
     for k, amplitude in enumerate(amplitudes):
-        frame = run.release_ns(hold * (k + 1))
+        frame = run.release_ns(HOLD_FRAMES * (k + 1))
         if frame not in results:
-            raise run.ModelFailed(f"no frame result at {amplitude * 1000:.3g} mV")
-        count, wake = results[frame]
-        counts.append(count)
+            raise run.ModelFailed(f"no frame result at {amplitude * 1000:.4g} mV")
+        readings.append(results[frame])
+    return readings
+
+
+def first_waking(amplitudes, readings):
+    waking = [amplitude for amplitude, (_, wake) in zip(amplitudes, readings) if wake]
+    return waking[0] if waking else None
+
+
+def amplitude_record(image, folder):
+    headline = [mv / 1000 for mv in HEADLINE_MV]
+    amplitudes = sorted(set(np.round(np.geomspace(0.005, 1.0, 41), 6)) | set(headline))
+    readings = amplitude_counts(image, folder, "amplitude", amplitudes)
+    print(f"Threshold {THRESHOLD}; each amplitude held {HOLD_FRAMES} frames, the last frame read.")
+    print("amplitude_mv count wake")
+    for amplitude, (count, wake) in zip(amplitudes, readings):
         print(f"{amplitude * 1000:9.3f} {count:4d} {wake}")
-    waking = [amplitude for amplitude, count in zip(amplitudes, counts) if count >= 48]
-    print(f"count_at_5mv = {counts[0]}")
-    print(f"count_at_1v = {counts[-1]}")
-    print(f"wake_from_mv = {1000 * waking[0]:.4g}" if waking else "no amplitude up to 1 V reaches the threshold 48")
+    for mv, amplitude in zip(HEADLINE_MV, headline):
+        print(f"count_{mv}mv = {readings[amplitudes.index(amplitude)][0]}")
+    for mv, wanted in ((10, 0), (100, 1)):
+        wake = readings[amplitudes.index(mv / 1000)][1]
+        verdict = "met" if wake == wanted else "MISSED"
+        print(f"{verdict}: wake is {wake} at {mv} mV, the specification asks for {wanted}")
+
+    coarse = first_waking(amplitudes, readings)
+    if coarse is None:
+        print(f"wake_from_mv: no amplitude up to 1000 mV reaches the threshold {THRESHOLD}")
+        return
+    below = amplitudes[amplitudes.index(coarse) - 1] if coarse > amplitudes[0] else 0.0
+    fine = list(np.round(np.linspace(below, coarse, 21)[1:], 7))
+    fine_readings = amplitude_counts(image, folder, "amplitude_fine", fine)
+    print("amplitude_mv count wake (fine steps)")
+    for amplitude, (count, wake) in zip(fine, fine_readings):
+        print(f"{amplitude * 1000:9.3f} {count:4d} {wake}")
+    print(f"wake_from_mv = {1000 * first_waking(fine, fine_readings):.4g}")
 
 
 # LINEARITY
-# 1024 evenly spaced test-mode levels over 0 to 250 mV, one frame each.
+# 4097 evenly spaced test-mode levels over 0 to 250 mV, one frame each.
+# Every 64th level is one of the 65 inputs of the VTC bench, so its
+# figures are taken on those as the bench takes them; the dense levels
+# give the code widths through the logic.
+
+LINEARITY_LEVELS = 4097
+BENCH_STRIDE = 64
+
+
+def linearity_figures(levels, delays_us, counts):
+    """Figures of the VTC bench on the delays and counts at the given levels."""
+    levels = np.asarray(levels, dtype=float)
+    delays_us = np.asarray(delays_us, dtype=float)
+    slope, offset = np.polyfit(levels, delays_us, 1)
+    span = delays_us.max() - delays_us.min()
+    steps = np.diff(delays_us)
+    return {"span_us": span, "longest_us": delays_us.max(),
+            "deviation_pct": 100 * np.max(np.abs(delays_us - (slope * levels + offset))) / span,
+            "dnl_lsb": np.max(np.abs(steps / steps.mean() - 1)), "steps": len(set(counts)) - 1}
+
+
+def code_widths(levels, counts):
+    """Input width of every code strictly between the first and last count; a missing code is 0."""
+    counts = list(counts)
+    step = (levels[-1] - levels[0]) / (len(levels) - 1)
+    first, last = counts[0], counts[-1]
+    direction = 1 if last >= first else -1
+    return {code: step * counts.count(code) for code in range(first + direction, last, direction)}
+
 
 def linearity_record(image, folder):
-    levels = np.linspace(0.0, 0.25, 1024)
+    levels = np.linspace(0.0, 0.25, LINEARITY_LEVELS)
     schedule, stop = run.test_levels_schedule(list(levels))
     log = run.run_model(image, "linearity", schedule, stop, folder)
     releases, delays = run.frame_delays(log)
@@ -58,28 +120,40 @@ def linearity_record(image, folder):
             raise run.ModelFailed(f"no frame result for the release at {release:.1f} ns")
         counts.append(results[release][0])
     delays_us = np.array(delays) / 1000
-    slope, offset = np.polyfit(levels, delays_us, 1)
-    span = delays_us.max() - delays_us.min()
-    deviation = np.max(np.abs(delays_us - (slope * levels + offset))) / span
-    steps = np.diff(delays_us)
-    dnl = np.max(np.abs(steps / steps.mean() - 1))
+
+    bench = linearity_figures(levels[::BENCH_STRIDE], delays_us[::BENCH_STRIDE], counts[::BENCH_STRIDE])
+    dense = linearity_figures(levels, delays_us, counts)
+    widths = code_widths(levels, counts)
+    mean_width = abs(levels[-1] - levels[0]) / max(abs(counts[-1] - counts[0]), 1)
+    code_dnl = max(abs(width / mean_width - 1) for width in widths.values()) if widths else float("nan")
+    missing = sorted(code for code, width in widths.items() if width == 0)
+
+    print(f"The 65 bench inputs (every {BENCH_STRIDE}th level):")
     print("level_mv delay_us count")
-    for level, delay, count in zip(levels, delays_us, counts):
+    for level, delay, count in zip(levels[::BENCH_STRIDE], delays_us[::BENCH_STRIDE], counts[::BENCH_STRIDE]):
         print(f"{level * 1000:8.3f} {delay:9.4f} {count:4d}")
-    print(f"span_us = {span:.4g}")
-    print(f"longest_us = {delays_us.max():.4g}")
-    print(f"deviation_pct = {100 * deviation:.3g}")
-    print(f"dnl_lsb_1024 = {dnl:.3g}")
-    print(f"count_steps = {len(set(counts)) - 1}")
+    print(f"span_us = {bench['span_us']:.4g}")
+    print(f"longest_us = {bench['longest_us']:.4g}")
+    print(f"deviation_pct = {bench['deviation_pct']:.3g}")
+    print(f"dnl_lsb = {bench['dnl_lsb']:.3g}")
+    print(f"steps = {bench['steps']}")
+    print(f"Over all {LINEARITY_LEVELS} levels ({1000 * (levels[1] - levels[0]):.3g} mV apart):")
+    print(f"deviation_pct_dense = {dense['deviation_pct']:.3g}")
     print(f"count_first = {counts[0]}")
     print(f"count_last = {counts[-1]}")
+    print(f"codes = {len(set(counts))}")
+    print(f"missing_codes = {len(missing)}" + (f" ({', '.join(map(str, missing))})" if missing else ""))
+    print(f"code_dnl_lsb = {code_dnl:.3g}")
+    print(f"Code widths are counted in levels, so code_dnl_lsb resolves about "
+          f"{(levels[1] - levels[0]) / mean_width:.2g} LSB.")
 
 
 # CARRIER START PHASE
 # A 100 mV carrier from zero field, starting this long after the
-# conversion start of frame 1, as in the wake deck.
+# conversion start of frame 1, as in the wake deck. The transistor set
+# times are read from the schematic's own sweep (make phase-sweep).
 
-PHASES_US = [float(k) for k in range(20)] + [3.1 + 0.1 * k for k in range(9)]
+PHASES_US = sorted(set([0.25 * k for k in range(80)] + [round(3.1 + 0.1 * k, 1) for k in range(9)]))
 
 
 def transistor_phases(path):
@@ -99,30 +173,56 @@ def transistor_phases(path):
     return table
 
 
+def committed(path):
+    """Commit time of the last change to a file, or None outside a work tree."""
+    result = subprocess.run(["git", "log", "-1", "--format=%ct", "--", str(path)], cwd=run.ROOT,
+                            capture_output=True, text=True)
+    return int(result.stdout) if result.returncode == 0 and result.stdout.strip() else None
+
+
 def phase_record(image, folder, transistor_path):
     measured = transistor_phases(transistor_path)
     rows = []
-    for phase in sorted(PHASES_US):
+    for phase in PHASES_US:
         start = run.release_ns(1) + 1000 * phase
         schedule = [(0.0, 0.0, 0.0, 0), (start, 0.1, 0.0, 0)]
-        log = run.run_model(image, f"phase_{phase:.1f}", schedule, start + 1000 * SET_WINDOW_US + 100.0, folder)
+        log = run.run_model(image, f"phase_{phase:.2f}", schedule, start + 1000 * SET_WINDOW_US + 100.0, folder)
         rises = [row[0] for row in log["wake_rise"] if row[0] > start]
-        set_us = (rises[0] - start) / 1000 if rises else SET_WINDOW_US
+        set_us = (rises[0] - start) / 1000 if rises else None
         first = run.frame_results(log).get(run.release_ns(1))
         rows.append((phase, set_us, first[0] if first else -1, measured.get(round(phase, 3))))
+    print(f"A 100 mV carrier; set_us is the time from the carrier start to wake, none if not set within {SET_WINDOW_US:g} us.")
     print("phase_us set_us_model count_frame1_model set_us_transistor")
     for phase, set_us, count, transistor in rows:
-        print(f"{phase:5.1f} {set_us:8.3f} {count:4d} {'-' if transistor is None else f'{transistor:8.3f}'}")
-    slowest = max(rows, key=lambda row: row[1])
-    print(f"slowest_phase_us = {slowest[0]:.3g}")
-    print(f"worst_set_us = {slowest[1]:.4g}")
-    compared = [(set_us, transistor) for _, set_us, _, transistor in rows if transistor is not None]
-    if compared:
-        worst_transistor = max(transistor for _, transistor in compared)
-        print(f"worst_set_us_transistor = {worst_transistor:.4g}")
-        print(f"largest_difference_us = {max(abs(a - b) for a, b in compared):.3g}")
-    else:
-        print(f"no transistor sweep read from {transistor_path}")
+        model_text = "none" if set_us is None else f"{set_us:8.3f}"
+        transistor_text = "-" if transistor is None else f"{transistor:8.3f}"
+        print(f"{phase:5.2f} {model_text:>8} {count:4d} {transistor_text:>8}")
+    unset = [phase for phase, set_us, _, _ in rows if set_us is None]
+    if unset:
+        print(f"FAILED: no wake within {SET_WINDOW_US:g} us at phase " + ", ".join(f"{p:g}" for p in unset) + " us")
+    timed = [row for row in rows if row[1] is not None]
+    if timed:
+        slowest = max(timed, key=lambda row: row[1])
+        print(f"slowest_phase_us = {slowest[0]:.3g}")
+        print(f"worst_set_us = {slowest[1]:.4g}")
+        verdict = "met" if slowest[1] <= SET_LIMIT_US and not unset else "MISSED"
+        print(f"{verdict}: the specification sets wake within {SET_LIMIT_US:g} us of a 100 mV carrier")
+    compared = [(set_us, transistor) for _, set_us, _, transistor in rows if transistor is not None and set_us is not None]
+    if not compared:
+        print(f"No transistor sweep read from {transistor_path}")
+        return
+    slowest_transistor = max(measured.items(), key=lambda item: item[1])
+    print(f"slowest_phase_us_transistor = {slowest_transistor[0]:.3g}")
+    print(f"worst_set_us_transistor = {slowest_transistor[1]:.4g}")
+    largest = max(abs(a - b) for a, b in compared)
+    print(f"largest_difference_us = {largest:.3g}")
+    if largest > 0.9 * run.FRAME_NS / 1000:
+        print("A difference of a whole frame lies between the two slowest phases, where one path still "
+              "catches the carrier in frame 1 and the other does not.")
+    sweep_time, detector_time = committed(transistor_path), committed(run.ROOT / "xschem" / "envdet.sch")
+    if sweep_time and detector_time and sweep_time < detector_time:
+        print("Note that the transistor sweep was committed before the last change to the detector schematic, "
+              "so it does not show the present detector.")
 
 
 def main():

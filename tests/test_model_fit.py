@@ -8,7 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import model_decks as decks  # noqa: E402
 import model_fit as fit  # noqa: E402
+import model_records as records  # noqa: E402
 import model_run as run  # noqa: E402
 
 
@@ -27,6 +29,73 @@ class DetectorFit(unittest.TestCase):
     def test_too_few_rises_fail(self):
         with self.assertRaises(fit.FitFailed):
             fit.fit_detector([0.01, 0.1, 0.2], [0.001, -0.001, -0.002], 27.0)
+
+    def test_recovers_law_over_whole_range(self):
+        amplitudes = decks.DETECTOR_STEPS + [0.1]
+        rises = fit.detector_law(amplitudes, 1.5, 0.89, 70.0)
+        result = fit.fit_detector(amplitudes, rises, 70.0)
+        self.assertAlmostEqual(result["slope_factor"], 1.5, delta=0.01)
+        self.assertAlmostEqual(result["coupling"], 0.89, delta=0.005)
+        self.assertLess(result["worst_relative"], 0.01)
+
+    def test_large_carrier_follows_its_peak(self):
+        # Above some ten n·Vt the rise is the coupled peak less a slow log term.
+        n_vt = 1.5 * fit.thermal_voltage(27.0)
+        rise = float(fit.detector_law([1.0], 1.5, 0.9, 27.0)[0])
+        self.assertAlmostEqual(rise, 0.9 - 0.5 * n_vt * math.log(2 * math.pi * 0.9 / n_vt), delta=1e-3)
+        self.assertAlmostEqual(float(fit.ln_bessel_i0(30.0 - 1e-9)), float(fit.ln_bessel_i0(30.0 + 1e-9)), delta=1e-5)
+
+    def test_worst_error_names_the_outlier(self):
+        # A 5 mV rise read 12 % high, as the default reltol gave it, must show.
+        amplitudes = [0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.4]
+        rises = fit.detector_law(amplitudes, 1.5, 0.9, 27.0)
+        rises[0] *= 1.12
+        result = fit.fit_detector(amplitudes, rises, 27.0)
+        self.assertGreater(result["worst_relative"], 0.05)
+
+
+class Chain(unittest.TestCase):
+    detector = {"slope_factor": 1.5, "coupling": 0.9}
+    gain = {"swing": 0.25, "slope_factor": 1.7, "offset": 0.0}
+
+    def test_small_carrier_is_gain_times_rise(self):
+        rise = fit.detector_law([0.01], 1.5, 0.9, 27.0)
+        slope = 0.25 / (2 * 1.7 * fit.thermal_voltage(27.0))
+        self.assertAlmostEqual(float(fit.chain_output([0.01], self.detector, self.gain, 27.0)[0]),
+                               float(slope * rise[0]), delta=1e-7)
+
+    def test_large_carrier_reaches_swing(self):
+        self.assertAlmostEqual(float(fit.chain_output([1.0], self.detector, self.gain, 27.0)[0]), 0.25, delta=1e-4)
+
+    def test_offset_lowers_output(self):
+        shifted = dict(self.gain, offset=0.005)
+        self.assertLess(float(fit.chain_output([0.05], self.detector, shifted, 27.0)[0]),
+                        float(fit.chain_output([0.05], self.detector, self.gain, 27.0)[0]))
+
+
+class DetectorDeck(unittest.TestCase):
+    class Corner:
+        vdd = 1.8
+        header = "header.spice"
+        netlist = "cells.spice"
+
+    def test_steps_cover_the_range_after_settling(self):
+        deck = decks.detector_deck(self.Corner())
+        line = deck[deck.index("Venvelope"):].splitlines()[0]
+        envelope = line[line.index("PWL(") + 4:line.index(")")].split()
+        points = [(float(envelope[k]), float(envelope[k + 1])) for k in range(0, len(envelope), 2)]
+        carrying = [moment for moment, amplitude in points if amplitude > 0]
+        self.assertGreaterEqual(min(carrying), decks.DETECTOR_SETTLE)
+        self.assertEqual(min(decks.DETECTOR_STEPS), 0.005)
+        self.assertEqual(max(decks.DETECTOR_STEPS), 1.0)
+        for amplitude in decks.DETECTOR_STEPS + [0.1]:
+            self.assertIn(amplitude, [value for _, value in points])
+        self.assertIn(".options reltol=0.0001", deck)
+
+    def test_small_steps_before_strong_carrier(self):
+        deck = decks.detector_deck(self.Corner())
+        self.assertLess(deck.index("level0_s0"), deck.index("level_100mv_s0"))
+        self.assertLess(deck.index("level_100mv_s0"), deck.index(f"level{len(decks.DETECTOR_SMALL)}_s0"))
 
 
 class GainFit(unittest.TestCase):
@@ -95,6 +164,49 @@ class Gain(unittest.TestCase):
             fit.delay_gain([0, 0.125, 0.25], [13.0, math.nan, 5.0])
         with self.assertRaises(fit.FitFailed):
             fit.gain_error_pct(30.0, 0.0)
+
+
+class Records(unittest.TestCase):
+    def test_linearity_of_a_straight_line(self):
+        levels = np.linspace(0.0, 0.25, 65)
+        figures = records.linearity_figures(levels, 13.0 - 30.0 * levels, list(range(32, 97)))
+        self.assertAlmostEqual(figures["span_us"], 7.5)
+        self.assertAlmostEqual(figures["deviation_pct"], 0.0, places=6)
+        self.assertAlmostEqual(figures["dnl_lsb"], 0.0, places=6)
+        self.assertEqual(figures["steps"], 64)
+
+    def test_linearity_of_a_bent_line(self):
+        # A square law across the span: its best line is x - 1/6, so the
+        # deviation is a sixth of the span.
+        levels = np.linspace(0.0, 1.0, 1001)
+        figures = records.linearity_figures(levels, levels ** 2, [0] * 1001)
+        self.assertAlmostEqual(figures["deviation_pct"], 100 / 6, delta=0.1)
+        self.assertAlmostEqual(figures["dnl_lsb"], 1.0, delta=0.01)
+
+    def test_code_widths_find_a_missing_code(self):
+        levels = np.linspace(0.0, 0.8, 9)
+        widths = records.code_widths(levels, [10, 11, 11, 13, 13, 14, 15, 15, 16])
+        self.assertEqual(widths[12], 0.0)
+        self.assertAlmostEqual(widths[11], 0.2)
+        self.assertNotIn(10, widths)
+        self.assertNotIn(16, widths)
+
+    def test_code_widths_of_a_falling_count(self):
+        widths = records.code_widths(np.linspace(0.0, 0.4, 5), [20, 19, 18, 18, 17])
+        self.assertEqual(sorted(widths), [18, 19])
+        self.assertAlmostEqual(widths[18], 0.2)
+
+    def test_first_waking_amplitude(self):
+        self.assertEqual(records.first_waking([0.01, 0.02, 0.03], [(33, 0), (50, 1), (60, 1)]), 0.02)
+        self.assertIsNone(records.first_waking([0.01, 0.02], [(33, 0), (40, 0)]))
+
+    def test_transistor_phases_from_the_sweep_table(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "sweep.txt"
+        path.write_text("row wake_set, met\nphase_s set_us clear_us\n0.0 1.95e+01 62\n3.1e-06 3.64e+01 62\n")
+        self.assertEqual(records.transistor_phases(path), {0.0: 19.5, 3.1: 36.4})
+        self.assertEqual(records.transistor_phases(Path(folder.name) / "missing.txt"), {})
 
 
 class ModelLog(unittest.TestCase):

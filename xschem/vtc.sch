@@ -289,7 +289,9 @@ N 5000 -150 5000 -60 {}
 N 5000 -60 5000 60 {}
 N 5060 -120 5060 -60 {}
 N 5060 -60 5060 30 {}
-N 4860 -60 5000 -60 {}
+N 4860 -60 4940 -60 {}
+N 4940 -60 5000 -60 {}
+C {lab_wire.sym} 4940 -60 0 0 {name=l50 lab=done_b_sig}
 N 5060 -60 5180 -60 {}
 T {MP3: LVT, small swing on o1} 4420 -230 0 0 0.2 0.2 {}
 T {MK: 20 nA pull-down} 4420 120 0 0 0.2 0.2 {}
@@ -517,7 +519,9 @@ N 8800 -150 8800 -60 {}
 N 8800 -60 8800 60 {}
 N 8860 -120 8860 -60 {}
 N 8860 -60 8860 30 {}
-N 8660 -60 8800 -60 {}
+N 8660 -60 8740 -60 {}
+N 8740 -60 8800 -60 {}
+C {lab_wire.sym} 8740 -60 0 0 {name=l51 lab=done_b_ref}
 N 8860 -60 8980 -60 {}
 T {MP3: LVT, small swing on o1} 8220 -230 0 0 0.2 0.2 {}
 T {MK: 20 nA pull-down} 8220 120 0 0 0.2 0.2 {}
@@ -527,7 +531,9 @@ N -300 -420 220 -420 {}
 N 220 -420 1600 -420 {}
 N 1600 -420 1760 -420 {}
 N 1760 -420 2060 -420 {}
-N 2060 -420 3620 -420 {}
+N 2060 -420 2540 -420 {}
+N 2540 -420 2580 -420 {}
+N 2580 -420 3620 -420 {}
 N 3620 -420 3740 -420 {}
 N 3740 -420 3960 -420 {}
 N 3960 -420 4160 -420 {}
@@ -538,7 +544,9 @@ N 4860 -420 5060 -420 {}
 N 5060 -420 5400 -420 {}
 N 5400 -420 5560 -420 {}
 N 5560 -420 5860 -420 {}
-N 5860 -420 7420 -420 {}
+N 5860 -420 6340 -420 {}
+N 6340 -420 6380 -420 {}
+N 6380 -420 7420 -420 {}
 N 7420 -420 7540 -420 {}
 N 7540 -420 7760 -420 {}
 N 7760 -420 7960 -420 {}
@@ -643,3 +651,35 @@ N 5720 120 6060 120 {}
 N 6060 120 6220 120 {}
 N 7300 -280 7640 -280 {}
 N 7640 -280 8500 -280 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -250 0 0 {name=MCS_sig L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2540 -280 2540 -420 {}
+N 2540 -250 2540 -280 {}
+N 2540 -220 2540 -190 {}
+C {lab_wire.sym} 2500 -250 0 0 {name=l52 lab=done_b_sig}
+N 2500 -250 2520 -250 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -160 0 0 {name=MCD_sig L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2540 -130 2540 -100 {}
+N 2540 -100 2540 -60 {}
+N 2520 -160 2500 -160 {}
+N 2500 -160 2500 -100 {}
+N 2500 -100 2540 -100 {}
+N 2540 -160 2580 -160 {}
+N 2580 -160 2580 -420 {}
+T {MCS, MCD: ramp clamp once fired, vdda - Vsg} 2660 -305 0 0 0.2 0.2 {}
+T {(under the trip, keeps MS, MW out of triode)} 2660 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6320 -250 0 0 {name=MCS_ref L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 6340 -280 6340 -420 {}
+N 6340 -250 6340 -280 {}
+N 6340 -220 6340 -190 {}
+C {lab_wire.sym} 6300 -250 0 0 {name=l53 lab=done_b_ref}
+N 6300 -250 6320 -250 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6320 -160 0 0 {name=MCD_ref L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 6340 -130 6340 -100 {}
+N 6340 -100 6340 -60 {}
+N 6320 -160 6300 -160 {}
+N 6300 -160 6300 -100 {}
+N 6300 -100 6340 -100 {}
+N 6340 -160 6380 -160 {}
+N 6380 -160 6380 -420 {}
+T {MCS, MCD: ramp clamp once fired, vdda - Vsg} 6460 -305 0 0 0.2 0.2 {}
+T {(under the trip, keeps MS, MW out of triode)} 6460 -290 0 0 0.2 0.2 {}

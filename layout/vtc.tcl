@@ -8,21 +8,31 @@ file mkdir $out
 
 # FLOORPLAN
 # Rows from bottom to top, each centred on x = 0, signal channel on the left and
-# reference channel on the right. A row is {kind body devices}, and a tub row holds
-# one list of devices for each deep n-well.
+# reference channel on the right. A row is {kind body devices drops}, and a tub row
+# holds one list of devices for each deep n-well. Stubs of the nets in drops go down
+# to the channel below their row instead of up. The comparator's NMOS and PMOS rows
+# face each other across one channel that holds its inner nodes alone, because their
+# wiring sets most of the extracted delay, and the NMOS row sends its supply and bias
+# nets down.
 
-set rows {
-    {plain vssa {DUMMY MG_sig MW3_sig MW2_sig MW1_sig MD1 MD2 MD3 MD4 MD5 MW1_ref MW2_ref MW3_ref MG_ref DUMMY}}
-    {tub {body_sig body_ref} {{DUMMY MS1_sig MS2_sig DUMMY} {DUMMY MS2_ref MS1_ref DUMMY}}}
-    {plain vssa {MB2N_sig MB1N_sig MR2_sig MK_sig MT2_sig MT1_sig MN2_sig MN1_sig MRN MN1_ref MN2_ref MT1_ref MT2_ref MK_ref MR2_ref MB1N_ref MB2N_ref}}
-    {plain vdda {MP3_sig MPL1_sig MPB2_sig MPB1_sig MPB1_ref MPB2_ref MPL1_ref MP3_ref}}
-    {plain vdda {MB2P_sig MB1P_sig MR1_sig MHT_sig MH_sig MP_sig MRP MP_ref MH_ref MHT_ref MR1_ref MB1P_ref MB2P_ref}}
-}
+set comparator_nodes {trip_sig trip_ref in_sig in_ref o2_sig o2_ref done_b_sig done_b_ref
+    ramp_sig ramp_ref sig_done ref_done o1_sig o1_ref}
+set rows [list \
+    {plain vssa {DUMMY MG_sig MW3_sig MW2_sig MW1_sig MD1 MD2 MD3 MD4 MD5 MW1_ref MW2_ref MW3_ref MG_ref DUMMY} {}} \
+    {tub {body_sig body_ref} {{DUMMY MS1_sig MS2_sig DUMMY} {DUMMY MS2_ref MS1_ref DUMMY}} {}} \
+    {plain vssa {MT2_sig MT1_sig MN1_sig MN2_sig MR2_sig MK_sig MB1N_sig MB2N_sig MRN
+        MB2N_ref MB1N_ref MK_ref MR2_ref MN2_ref MN1_ref MT1_ref MT2_ref}
+        {vssa ib_vtc vdda tail_sig tail_ref vtc_reset reset_b}} \
+    [list plain vdda {MPB2_sig MPB1_sig MPL1_sig MR1_sig MP3_sig MHT_sig MH_sig MB1P_sig MB2P_sig MP_sig MCD_sig MCS_sig MRP
+        MCS_ref MCD_ref MP_ref MB2P_ref MB1P_ref MH_ref MHT_ref MP3_ref MR1_ref MPL1_ref MPB1_ref MPB2_ref} $comparator_nodes] \
+]
 
 # Timing units in a common-centroid pair of rows (s signal, r reference), flanked by
-# the p-well filter and trip hold capacitors of each channel.
+# the p-well filter and trip hold capacitors of each channel. The units of each ramp
+# are joined inside the array, one ramp on metal4 and the other on metal5.
 set cap_bottom {CD_sig C1_ref C1_sig C2_sig C2_ref CD_ref}
 set cap_top    {CH_sig C3_sig C3_ref C4_ref C4_sig CH_ref}
+set ramp_layers {ramp_sig metal4 ramp_ref metal5}
 
 set dummy_model sky130_fd_pr__nfet_01v8
 set port_order {vdda vssa ib_vtc vtrip vtc_reset body_sig body_ref sig_done ref_done}
@@ -33,9 +43,14 @@ set tub_gap 8.0          ;# between the two deep n-wells (dnwell.3 asks 6.3)
 set row_gap 0.8          ;# ring to the first track and last track to the next ring
 set track_pitch 0.9
 set track_width 0.40
-set trunk_pitch 0.9
+set trunk_pitch 1.0
+set trunk_width 0.4
 set cap_gap 2.0
+set cap_row_gap 3.6      ;# room for a metal4 link low and a metal5 strap high
 set lead_width 1.0
+# Magic counts metal4 over the bottom plate as wiring even where the top plate lies
+# between, about 0.1 fF/um2 or 4 % of a unit, so the top contacts are cut to stripes.
+set contact_coverage 10
 
 # NETLIST
 proc read_netlist {path} {
@@ -106,20 +121,23 @@ proc mos_params {model w l} {
         viagb 0 viagt 0 viagl 0 viagr 0]]
 }
 
-proc cap_params {model w l} {
-    return [dict merge [sky130::${model}_defaults] [list w $w l $l nf 1 m 1]]
+proc cap_params {model w l coverage} {
+    return [dict merge [sky130::${model}_defaults] [list w $w l $l nf 1 m 1 ccov $coverage]]
 }
 
+# A capacitor's coverage is the kit's top contact width in percent, with a leading + or -
+# to push the contact to the west or east edge.
 set prototypes [dict create]
-proc prototype {model w l} {
+proc prototype {model w l {coverage 100}} {
     global prototypes out
-    set key "$model $w $l"
+    set key "$model $w $l $coverage"
     if {[dict exists $prototypes $key]} { return [dict get $prototypes $key] }
-    set name [string map {sky130_fd_pr__ "" . p} "vtc_${model}_w${w}_l${l}"]
+    set name [string map {sky130_fd_pr__ "" . p + w - e} "vtc_${model}_w${w}_l${l}"]
+    if {[string match *cap_mim* $model]} { append name [string map {+ _w - _e} "_c$coverage"] }
     load $name
     box 0 0 0 0
     if {[string match *cap_mim* $model]} {
-        sky130::${model}_draw [cap_params $model $w $l]
+        sky130::${model}_draw [cap_params $model $w $l $coverage]
     } else {
         sky130::${model}_draw [mos_params $model $w $l]
     }
@@ -127,7 +145,8 @@ proc prototype {model w l} {
     load vtc_build
     set rects [mag_rects $name.mag]
     if {[string match *cap_mim* $model]} {
-        set shape [dict create cell $name plate [bounds [dict get $rects mimcap]] metal3 [bounds [dict get $rects metal3]]]
+        set shape [dict create cell $name plate [bounds [dict get $rects mimcap]] metal3 [bounds [dict get $rects metal3]] \
+            contact [bounds [dict get $rects mimcapcontact]]]
     } else {
         # Contacts by height: the gate's stripe is the highest, then the two diffusion stripes.
         set contacts [lsort -real -index 1 [dict get $rects viali]]
@@ -146,11 +165,14 @@ proc prototype {model w l} {
 }
 
 # DRAWING HELPERS
-# Stubs carry each terminal to its net's track in the channel above or below.
+# Stubs carry each terminal to its net's track in the channel above its row, or below
+# it for the row's dropped nets.
 set stubs {}
+set dropping {}
 
 proc add_stub {net x y channel layer} {
-    global stubs
+    global stubs dropping
+    if {$net in $dropping && [regexp {^row(\d+)$} $channel -> index]} { set channel row[expr {$index - 1}] }
     lappend stubs [list $net $x $y $channel $layer]
 }
 
@@ -257,15 +279,19 @@ proc place_devices {names x y channel {mode split}} {
 }
 
 # CAPACITOR ROWS
-# Plates sit bottom-aligned at y. Each top plate leaves on a metal4 lead, upwards or
-# downwards, to its track.
-proc cap_shape {name} {
+# The lower row's plates share their top edge and the upper row's their bottom edge,
+# so that the ramp units of both rows face each other across one gap.
+proc cap_shape {name {coverage ""}} {
+    global contact_coverage
+    if {$coverage eq ""} { set coverage $contact_coverage }
     lassign [device_info $name] model w l
-    return [prototype $model $w $l]
+    return [prototype $model $w $l $coverage]
 }
 
-proc cap_row {names y direction channel} {
-    global cap_gap lead_width
+# Each plate's top contact is a narrow stripe where its lead or link lands: inboard or
+# outboard as given by where, else centred. Returns {name net x1 y1 x2 y2 contact_x}.
+proc cap_row {names y align where} {
+    global cap_gap contact_coverage
     set total [expr {-$cap_gap}]
     foreach name $names {
         lassign [dict get [cap_shape $name] plate] x1 y1 x2 y2
@@ -273,19 +299,25 @@ proc cap_row {names y direction channel} {
     }
     set x [expr {-$total / 2.0}]
     set plates {}
+    set index 0
     foreach name $names {
         lassign [device_info $name] model w l nets
-        lassign [dict get [cap_shape $name] plate] x1 y1 x2 y2
+        set left [expr {$index < [llength $names] / 2.0}]
+        set coverage $contact_coverage
+        if {[dict exists $where $name]} {
+            set west [expr {([dict get $where $name] eq "outboard") == $left}]
+            set coverage [expr {$west ? "+" : "-"}]$contact_coverage
+        }
+        set shape [cap_shape $name $coverage]
+        lassign [dict get $shape plate] x1 y1 x2 y2
+        lassign [dict get $shape contact] c1 - c2
         set dx [expr {$x - $x1}]
-        set dy [expr {$y - $y1}]
-        getcell [dict get [cap_shape $name] cell] child 0 0 parent [um $dx] [um $dy]
-        set cx [expr {($x1 + $x2) / 2.0 + $dx}]
-        set cy [expr {($y1 + $y2) / 2.0 + $dy}]
-        set edge [expr {$direction > 0 ? $y2 + $dy + 0.5 : $y1 + $dy - 0.5}]
-        paint_box metal4 [expr {$cx - $lead_width / 2.0}] $cy [expr {$cx + $lead_width / 2.0}] $edge
-        add_stub [lindex $nets 0] $cx $edge $channel metal4
-        lappend plates [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        set dy [expr {$align eq "top" ? $y - $y2 : $y - $y1}]
+        getcell [dict get $shape cell] child 0 0 parent [um $dx] [um $dy]
+        lappend plates [list $name [lindex $nets 0] [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}] \
+            [expr {($c1 + $c2) / 2.0 + $dx}]]
         set x [expr {$x2 + $dx + $cap_gap}]
+        incr index
     }
     return $plates
 }
@@ -299,26 +331,59 @@ proc cap_height {names} {
     return $height
 }
 
-proc channel_nets {channel} {
-    global stubs
-    set nets {}
-    foreach stub $stubs {
-        if {[lindex $stub 3] eq $channel && [lsearch -exact $nets [lindex $stub 0]] < 0} { lappend nets [lindex $stub 0] }
-    }
-    return [lsort $nets]
+proc plate_boxes {plates} {
+    return [lmap plate $plates {lrange $plate 2 5}]
 }
 
-# Tracks of a channel from y upwards (direction 1) or downwards; returns the far edge.
-set tracks [dict create]
-proc assign_tracks {channel y direction} {
-    global tracks track_pitch row_gap
-    set nets [channel_nets $channel]
-    set position [expr {$y + $direction * $row_gap}]
-    foreach net $nets {
-        dict set tracks $channel $net $position
-        set position [expr {$position + $direction * $track_pitch}]
+# A channel's nets: those of its stubs so far, and those that the row above drops to it.
+# vssa takes the lowest track, so that the array's bottom plate reaches it on metal3,
+# and dropped nets the highest, next to the row whose stubs come down to them, in the
+# order of the drops list, which keeps rising and dropping stubs from meeting.
+proc channel_nets {channel} {
+    global stubs rows
+    set nets {}
+    foreach stub $stubs {
+        if {[lindex $stub 3] eq $channel} { lappend nets [lindex $stub 0] }
     }
-    return [expr {$position - $direction * $track_pitch + $direction * $row_gap}]
+    set last {}
+    set drops {}
+    if {[regexp {^row(\d+)$} $channel -> index] && $index + 1 < [llength $rows]} {
+        lassign [lindex $rows [expr {$index + 1}]] kind body names drops
+        foreach name [concat {*}$names] {
+            if {$name eq "DUMMY"} continue
+            foreach net [lindex [device_info $name] 3] {
+                if {$net in $drops} { lappend last $net }
+            }
+        }
+    }
+    set last [lmap net $drops {expr {$net in $last ? $net : [continue]}}]
+    set nets [lsort -unique $nets]
+    set first [expr {"vssa" in $nets && "vssa" ni $last ? "vssa" : ""}]
+    set rest [lmap net $nets {expr {$net in $first || $net in $last ? [continue] : $net}}]
+    return [list [concat $first $rest] $last]
+}
+
+proc partner {net} {
+    return [string map {_sig _ref _ref _sig sig_ ref_ ref_ sig_} $net]
+}
+
+# Tracks of a channel from y upwards; returns the far edge. A dropped net shares its
+# track with its other channel's twin, which lies wholly on the other side of x = 0.
+set tracks [dict create]
+proc assign_tracks {channel y} {
+    global tracks track_pitch row_gap
+    lassign [channel_nets $channel] own dropped
+    set position [expr {$y + $row_gap}]
+    foreach net [concat $own $dropped] {
+        set twin [partner $net]
+        if {$net in $dropped && [dict exists $tracks $channel $twin]} {
+            dict set tracks $channel $net [dict get $tracks $channel $twin]
+            continue
+        }
+        dict set tracks $channel $net $position
+        set position [expr {$position + $track_pitch}]
+    }
+    return [expr {$position - $track_pitch + $row_gap}]
 }
 
 # START
@@ -326,29 +391,94 @@ load vtc_build
 box 0 0 0 0
 
 # CAPACITOR ARRAY
-set low_nets {}
-foreach name $cap_bottom { lappend low_nets [lindex [device_info $name] 3 0] }
-set low_count [llength [lsort -unique $low_nets]]
-set array_bottom [expr {2 * $row_gap + $low_count * $track_pitch + 1.0}]
-set plates [cap_row $cap_bottom $array_bottom -1 cap_low]
-set array_top [expr {$array_bottom + [cap_height $cap_bottom] + $cap_gap}]
-lappend plates {*}[cap_row $cap_top $array_top 1 cap_high]
-assign_tracks cap_low [expr {$array_bottom - 1.0}] -1
-lassign [bounds $plates] plate_x1 plate_y1 plate_x2 plate_y2
-
-# One metal3 bottom plate, on vssa, under the whole array.
 set plate_grow 1.0
-paint_box metal3 [expr {$plate_x1 - $plate_grow}] [expr {$plate_y1 - $plate_grow}] \
-    [expr {$plate_x2 + $plate_grow}] [expr {$plate_y2 + $plate_grow}]
-set y [assign_tracks cap_high [expr {$plate_y2 + 1.0}] 1]
-set extent_left [expr {$plate_x1 - $plate_grow}]
-set extent_right [expr {$plate_x2 + $plate_grow}]
+set gap_bottom [expr {[cap_height $cap_bottom] + $plate_grow}]
+set gap_top [expr {$gap_bottom + $cap_row_gap}]
+set ramp_nets [dict keys $ramp_layers]
+set lower_where [dict create]
+foreach name $cap_bottom {
+    set net [lindex [device_info $name] 3 0]
+    if {$net ni $ramp_nets} { dict set lower_where $name outboard }
+}
+set upper_where [dict create]
+foreach name $cap_top {
+    set net [lindex [device_info $name] 3 0]
+    if {$net in $ramp_nets && [dict get $ramp_layers $net] eq "metal4"} { dict set upper_where $name inboard }
+}
+set lower [cap_row $cap_bottom $gap_bottom top $lower_where]
+set upper [cap_row $cap_top $gap_top bottom $upper_where]
+set plate_y2 [lindex [bounds [plate_boxes $upper]] 3]
+
+# One metal3 bottom plate, on vssa, under each row. The gap between the rows stays clear
+# of metal3 under the ramp links, and the two plates meet under the hold capacitors.
+lassign [bounds [plate_boxes $lower]] x1 y1 x2 y2
+paint_box metal3 [expr {$x1 - $plate_grow}] [expr {$y1 - $plate_grow}] [expr {$x2 + $plate_grow}] [expr {$y2 + 0.2}]
+lassign [bounds [plate_boxes $upper]] x1 y1 x2 y2
+paint_box metal3 [expr {$x1 - $plate_grow}] [expr {$y1 - 0.2}] [expr {$x2 + $plate_grow}] [expr {$y2 + $plate_grow}]
+foreach plate $upper {
+    lassign $plate name net x1 - x2
+    if {$net ni $ramp_nets} { paint_box metal3 $x1 $gap_bottom $x2 $gap_top }
+}
+add_stub vssa 0.0 [expr {$plate_y2 + $plate_grow}] cap_high metal3
+
+# Ramp units joined in the gap between the rows. The metal4 link runs low in the gap and
+# enters its upper units at their inboard contacts, which keeps it short of the other
+# ramp's outer lower units; the metal5 strap runs high and drops into those.
+set link_y [expr {$gap_bottom + 0.9}]
+set strap_y [expr {$gap_bottom + 2.4}]
+foreach {net layer} $ramp_layers {
+    set ends {}
+    foreach plate [concat $lower $upper] {
+        lassign $plate name plate_net x1 y1 x2 y2 x
+        if {$plate_net ne $net} continue
+        set low [expr {$y2 < $gap_bottom + 0.1}]
+        set reach [expr {$low ? $y2 - 1.0 : $y1 + 1.0}]
+        if {$layer eq "metal4"} {
+            paint_box metal4 [expr {$x - 0.5}] $link_y [expr {$x + 0.5}] $reach
+        } else {
+            set near [expr {$low ? $strap_y + 0.6 : $strap_y - 0.6}]
+            paint_box metal4 [expr {$x - 0.6}] $near [expr {$x + 0.6}] $reach
+            square via4 $x $strap_y 1.18
+            square metal5 $x $strap_y 1.6
+        }
+        lappend ends $x
+    }
+    set x1 [tcl::mathfunc::min {*}$ends]
+    set x2 [tcl::mathfunc::max {*}$ends]
+    if {$layer eq "metal4"} {
+        paint_box metal4 [expr {$x1 - 0.5}] [expr {$link_y - 0.4}] [expr {$x2 + 0.5}] [expr {$link_y + 0.4}]
+    } else {
+        paint_box metal5 [expr {$x1 - 0.8}] [expr {$strap_y - 0.8}] [expr {$x2 + 0.8}] [expr {$strap_y + 0.8}]
+    }
+}
+
+# Leads up to the channel over the array: hold capacitors from their centres, filter
+# capacitors beside the upper row, and each ramp from its outermost upper unit.
+foreach plate $upper {
+    lassign $plate name net x1 y1 x2 y2 x
+    set cy [expr {($y1 + $y2) / 2.0}]
+    if {$net in $ramp_nets} {
+        set side [expr {[string match *_sig $net] ? -1 : 1}]
+        set outer 1
+        foreach other $upper {
+            lassign $other - other_net - - - - ox
+            if {$other_net eq $net && $side * ($ox - $x) > 0} { set outer 0 }
+        }
+        if {!$outer} continue
+    }
+    add_stub $net $x $cy cap_high metal4
+}
+foreach plate $lower {
+    lassign $plate name net x1 y1 x2 y2 x
+    if {$net ni $ramp_nets} { add_stub $net $x [expr {$y2 - 2.0}] cap_high metal4 }
+}
+set y [assign_tracks cap_high [expr {$plate_y2 + $plate_grow}]]
 
 # TRANSISTOR ROWS
 set tub_boxes {}
 set row_index 0
 foreach row $rows {
-    lassign $row kind body names
+    lassign $row kind body names dropping
     set channel row$row_index
     set y [expr {$y + 1.0}]
     if {$kind eq "plain"} {
@@ -362,12 +492,9 @@ foreach row $rows {
         if {$body eq "vdda"} {
             paint_box nwell [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
         }
-        set extent_left [expr {min($extent_left, $x1 - 1.5)}]
-        set extent_right [expr {max($extent_right, $x2 + 1.5)}]
     } else {
         # Deep n-well tubs, mirrored about x = 0.
         set y [expr {$y + $tub_margin}]
-        set width [ring_width [lindex $names 0]]
         set tub_x [expr {$tub_gap / 2.0 + $tub_margin}]
         set top $y
         foreach side {-1 1} list $names net $body {
@@ -380,8 +507,6 @@ foreach row $rows {
             set well [list [expr {$x1 - $tub_margin}] [expr {$y1 - $tub_margin}] [expr {$x2 + $tub_margin}] [expr {$y2 + $tub_margin}]]
             lappend tub_boxes $well
             set top [expr {max($top, [lindex $well 3] + 1.0)}]
-            set extent_left [expr {min($extent_left, [lindex $well 0] - 1.5)}]
-            set extent_right [expr {max($extent_right, [lindex $well 2] + 1.5)}]
             # The n-well ring is tied to vdda at the top, between the middle devices.
             set middle [lindex $boxes [expr {[llength $boxes] / 2}] 0]
             set ny [expr {[lindex $well 3] + 0.03}]
@@ -395,98 +520,157 @@ foreach row $rows {
             sky130::deep_nwell_draw
         }
     }
-    set y [assign_tracks $channel $top 1]
+    set y [assign_tracks $channel $top]
     incr row_index
 }
-set layout_top $y
-
-# NETS THAT LEAVE THEIR CHANNEL
-set spans [dict create]
-foreach stub $stubs {
-    lassign $stub net x y channel
-    dict lappend spans $net $channel
-    dict lappend sides $net [expr {$x < 0 ? "left" : "right"}]
-}
-set trunks [dict create]
-set next(left) [expr {$extent_left - 1.0}]
-set next(right) [expr {$extent_right + 1.0}]
-foreach net [lsort [dict keys $spans]] {
-    set channels_used [lsort -unique [dict get $spans $net]]
-    if {[llength $channels_used] < 2 && [lsearch -exact $port_order $net] < 0 && $net ne "vssa"} continue
-    set used [lsort -unique [dict get $sides $net]]
-    if {[lsearch -exact $port_order $net] >= 0 && [llength $used] == 1 && $net ni {body_sig body_ref sig_done ref_done}} {
-        set used {left right}
-    }
-    foreach side $used {
-        dict set trunks $net $side $next($side)
-        set next($side) [expr {$next($side) + ($side eq "left" ? -1 : 1) * $trunk_pitch}]
-    }
-}
+set dropping {}
 
 # STUBS
+set reach [dict create]
+set bars {}               ;# metal4 leads and trunks, as {net x half_width y1 y2}
+set risers {}
 foreach stub $stubs {
     lassign $stub net x y channel layer
     set ty [dict get $tracks $channel $net]
-    if {$layer eq "metal2"} {
-        paint_box metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-        paint_box metal2 [expr {$x - 0.14}] [expr {$ty - 0.23}] [expr {$x + 0.14}] [expr {$ty + 0.23}]
-        square via2 $x $ty 0.28
-    } else {
-        paint_box metal4 [expr {$x - $lead_width / 2.0}] $y [expr {$x + $lead_width / 2.0}] $ty
-        square metal4 $x $ty $lead_width
-        square via3 $x $ty 0.32
+    switch $layer {
+        metal2 {
+            lappend risers [list $net $x [expr {min($y, $ty) - 0.23}] [expr {max($y, $ty) + 0.23}]]
+            paint_box metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+            paint_box metal2 [expr {$x - 0.14}] [expr {$ty - 0.23}] [expr {$x + 0.14}] [expr {$ty + 0.23}]
+            square via2 $x $ty 0.28
+        }
+        metal3 {
+            paint_box metal3 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $ty
+        }
+        metal4 {
+            paint_box metal4 [expr {$x - $lead_width / 2.0}] $y [expr {$x + $lead_width / 2.0}] $ty
+            square metal4 $x $ty $lead_width
+            square via3 $x $ty 0.32
+            lappend bars [list $net $x [expr {$lead_width / 2.0}] [expr {min($y, $ty)}] [expr {max($y, $ty) + $lead_width / 2.0}]]
+        }
     }
     dict lappend reach $channel,$net $x
 }
 
+# Stubs that rise and stubs that drop into one channel must not meet on metal2.
+foreach first $risers {
+    lassign $first net x y1 y2
+    foreach second $risers {
+        lassign $second other ox oy1 oy2
+        if {$other ne $net && abs($x - $ox) < 0.42 && $oy1 < $y2 && $oy2 > $y1} {
+            error "stubs of $net and $other meet at x = $x"
+        }
+    }
+}
+
+# LOCAL TRUNKS
+# A net on more than one channel climbs on one metal4 trunk, placed where its tracks
+# come out shortest and clear of other trunks and of the capacitor leads.
+proc overhang {x ranges} {
+    set cost 0.0
+    foreach range $ranges {
+        lassign $range low high
+        set cost [expr {$cost + max(0.0, $low - $x, $x - $high)}]
+    }
+    return $cost
+}
+
+proc trunk_free {net x y1 y2} {
+    global bars trunk_width reach
+    set half [expr {$trunk_width / 2.0}]
+    foreach item $bars {
+        lassign $item other ox ohalf oy1 oy2
+        if {$other eq $net || $oy2 < $y1 - 0.5 || $oy1 > $y2 + 0.5} continue
+        if {abs($x - $ox) < $half + $ohalf + 0.4} { return 0 }
+    }
+    # A trunk's via3 must not sit on a stub's via2 of its own net.
+    dict for {key xs} $reach {
+        if {[lindex [split $key ,] 1] ne $net} continue
+        foreach sx $xs { if {abs($x - $sx) < 0.4} { return 0 } }
+    }
+    return 1
+}
+
+set trunks [dict create]
+foreach net [lsort -unique [lmap stub $stubs {lindex $stub 0}]] {
+    set ranges {}
+    set ys {}
+    set xs {}
+    dict for {channel nets} $tracks {
+        if {![dict exists $nets $net]} continue
+        set points [dict get $reach $channel,$net]
+        lappend ranges [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
+        lappend ys [dict get $nets $net]
+        lappend xs {*}$points
+    }
+    if {[llength $ys] < 2} continue
+    set middle [expr {[tcl::mathfunc::max {*}$xs] / 2.0 + [tcl::mathfunc::min {*}$xs] / 2.0}]
+    set best {}
+    foreach x $xs { lappend best [list $x [overhang $x $ranges] [expr {abs($x - $middle)}]] }
+    set least [lindex [lsort -real -index 1 [lsort -real -index 2 $best]] 0 0]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set placed 0
+    for {set step 0} {$step < 80} {incr step} {
+        set offset [expr {(($step / 2) * $trunk_pitch + 0.6) * ($step % 2 ? -1 : 1)}]
+        set x [expr {$least + $offset}]
+        if {[trunk_free $net $x $y1 $y2]} { set placed 1; break }
+    }
+    if {!$placed} { error "no room for the trunk of $net" }
+    dict set trunks $net [list $x $ys]
+    lappend bars [list $net $x [expr {$trunk_width / 2.0}] $y1 $y2]
+}
+
 # TRACKS
-set trunk_points [dict create]
+set spans [dict create]
 dict for {channel nets} $tracks {
     dict for {net ty} $nets {
         set xs [dict get $reach $channel,$net]
-        if {[dict exists $trunks $net]} {
-            dict for {side tx} [dict get $trunks $net] {
-                lappend xs $tx
-                dict lappend trunk_points $net,$side $ty
+        if {[dict exists $trunks $net]} { lappend xs [lindex [dict get $trunks $net] 0] }
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $spans $channel,$ty]} {
+            foreach {other span} [dict get $spans $channel,$ty] {
+                lassign $span other_low other_high
+                if {$low < $other_high + 0.8 && $high > $other_low - 0.8} { error "tracks of $net and $other overlap in $channel" }
             }
         }
+        dict lappend spans $channel,$ty $net [list $low $high]
         set half [expr {$track_width / 2.0}]
-        paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - $half}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + $half}]
+        paint_box metal3 [expr {$low - 0.2}] [expr {$ty - $half}] [expr {$high + 0.2}] [expr {$ty + $half}]
     }
-}
-
-# vssa reaches the capacitor plate by a metal3 strip on each side of the array.
-set plate_y [expr {($plate_y1 + $plate_y2) / 2.0}]
-dict for {side tx} [dict get $trunks vssa] {
-    set edge [expr {$side eq "left" ? $plate_x1 - $plate_grow : $plate_x2 + $plate_grow}]
-    paint_box metal3 [expr {$tx - 0.2}] [expr {$plate_y - 1.0}] [expr {$tx + 0.2}] [expr {$plate_y + 1.0}]
-    paint_box metal3 $tx [expr {$plate_y - 1.0}] $edge [expr {$plate_y + 1.0}]
-    dict lappend trunk_points vssa,$side $plate_y
 }
 
 # TRUNKS
-dict for {net places} $trunks {
-    dict for {side tx} $places {
-        set ys [dict get $trunk_points $net,$side]
-        set y1 [tcl::mathfunc::min {*}$ys]
-        set y2 [tcl::mathfunc::max {*}$ys]
-        paint_box metal2 [expr {$tx - 0.2}] [expr {$y1 - 0.2}] [expr {$tx + 0.2}] [expr {$y2 + 0.2}]
-        foreach ty $ys {
-            square via2 $tx $ty 0.28
-        }
-    }
+dict for {net trunk} $trunks {
+    lassign $trunk x ys
+    set half [expr {$trunk_width / 2.0}]
+    paint_box metal4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] \
+        [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $half}]
+    foreach ty $ys { square via3 $x $ty 0.32 }
 }
 
 # PORTS
 set index 1
 foreach net $port_order {
-    if {![dict exists $trunks $net]} { error "port $net has no trunk" }
-    set side [lindex [dict keys [dict get $trunks $net]] 0]
-    set tx [dict get $trunks $net $side]
-    set ty [tcl::mathfunc::min {*}[dict get $trunk_points $net,$side]]
-    box [um [expr {$tx - 0.2}]] [um [expr {$ty - 0.2}]] [um [expr {$tx + 0.2}]] [um [expr {$ty + 0.2}]]
-    label $net c metal2
+    if {[dict exists $trunks $net]} {
+        lassign [dict get $trunks $net] x ys
+        set y [tcl::mathfunc::min {*}$ys]
+        set layer metal4
+    } else {
+        set y {}
+        dict for {channel nets} $tracks {
+            if {[dict exists $nets $net]} {
+                set y [dict get $nets $net]
+                set x [tcl::mathfunc::min {*}[dict get $reach $channel,$net]]
+                break
+            }
+        }
+        if {$y eq ""} { error "port $net has no track" }
+        set layer metal3
+    }
+    box [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
+    label $net c $layer
     port make $index
     incr index
 }

@@ -16,10 +16,12 @@ hulwake whole path from the coil: 100 mV carrier, field off, 10 mV carrier, logi
 
 * CARRIER SCHEDULE
 * phase: start of each carrier after its frame's conversion start, the
-* slowest of the recorded sweep at tt. The 100 mV carrier starts in frame 1
-* and is given 56 us to set wake. After it is removed, three frames pass with
-* no field, and the 10 mV carrier starts at the same phase for 62 us.
-.param phase=3.1u
+* slowest of the recorded sweeps at tt, ss_cold and ff_hot. A carrier that
+* starts with a conversion is not read by it, while one that starts 50 ns
+* earlier is. The 100 mV carrier starts in frame 1 and is given 56 us to set
+* wake. After it is removed, three frames pass with no field, and the 10 mV
+* carrier starts at the same phase for 62 us.
+.param phase=0
 .param ton_hi={tconvert+tframe+phase} ton_off={ton_hi+3*tframe} ton_lo={ton_hi+6*tframe}
 .param set_window=56u clear_window=62u tstop={ton_lo+clear_window}
 

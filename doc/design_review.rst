@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read twice by reviewers who had no part in it, and the first circuits were read and simulated once more. Each finding below has the test or run that covers it and its present result. Results name the run that made them; all circuit figures are from the schematic.
+The plan was read twice by reviewers who had no part in it, and the first circuits were read and simulated once more. Each finding below has the test or run that covers it and its present result. Results name the run that made them. Circuit figures come from the schematic except where they say that the VTC core is the extracted layout; the vtc cell in every bench of signoff/hulwake.toml is now the extracted core.
 
 Plan review
 -----------
@@ -19,12 +19,12 @@ Plan review
      - With the trip at a fixed level and the starving current PTAT over R, the delay goes as R·C·VDD/T, so no bias closes the window from 20 us (ss_cold, 2.0 V) to a 3.2 us span (ff_hot, 1.6 V).
      - high
      - Trip level I_x·R_x below vdda with R_x matched to the bias resistor, so the delay goes as R_x·C_t.
-     - vtc bench at every corner and both supplies (rows vtc_longest, vtc_span, count_steps); hand check of both ends in the design notes (doc/design_notes.md). Result: longest 16.18 us at ss_cold and 1.6 V, span 5.22 us at ff_hot and 2.0 V, deviation at most 3.0 % (schematic).
+     - vtc bench at every corner and both supplies (rows vtc_longest, vtc_span, count_steps); hand check of both ends in the design notes (doc/design_notes.md). Result: longest 16.99 us at ss_cold and 1.6 V, span 5.40 us at ff_hot and 2.0 V, deviation at most 2.92 % (``signoff sim signoff/hulwake.toml vtc``, extracted VTC core).
    * - 2
      - A 4.00 us span is 64 clocks, and the synchronisers make the count ±1, so steps can read 63 while the span passes.
      - medium
      - Fast-end span budget raised, now 5.0 us at ff_hot and 2.0 V.
-     - Row count_steps at ff_hot and 2.0 V. Result: 64 at ff_hot and 2.0 V, but 63 at ff_hot and 1.6 V, where the reference edge's 63 ns drift crosses a clock edge on a 1.13-clock step (signoff/pending).
+     - Row count_steps at ff_hot and 2.0 V. Result: 64 at five of the six corner and supply points, 63 at ff_hot and 2.0 V, where the reference edge, which still drifts about 40 ns over the sweep, crosses a clock edge on a step of about 1.2 clocks (extracted VTC core; open after three recorded attempts, signoff/pending).
    * - 3
      - test_mode falling mid-frame with test_in at 250 mV wakes the part with no field.
      - medium
@@ -39,12 +39,12 @@ Plan review
      - A carrier that starts 1 us after a conversion start is caught by that frame, so the bench missed the slowest phase.
      - medium
      - The wake bench uses the slowest phase of a recorded sweep.
-     - ``make phase-sweep`` at tt, recorded in doc/records/phase_sweep_tt.txt. Result: slowest phase 3.1 us after a conversion start (the frame under way reads 47 against 48), set in 36.4 us; the wake deck uses it.
+     - ``make phase-sweep`` at tt, ss_cold and ff_hot, 21 phases each (doc/records/phase_sweep_*.txt, extracted VTC core). Result: with the resized detector a carrier that starts with a conversion is no longer read by it, while one that starts 50 ns before is, so the slowest phase is 0 at all three corners, set in 39.50 us; the wake deck uses it. The first sweep, on the first detector, found 3.1 us and 36.4 us.
    * - 6
      - A 100 mV carrier steers the pair only 56 to 71 %, so 100 mV does not reach 64 counts.
      - none
      - The 64 steps are the count's resolution, held by count_steps; the count spans carriers from about 10 to 200 mV.
-     - Count against carrier amplitude from the model. Result: the model is not built yet.
+     - Count against carrier amplitude from the model (``make model-amplitude``, doc/records/model_amplitude_tt.txt, parameters fitted at tt). Result: 32 at 5 and 10 mV, 48 at 48.9 mV, 83 at 100 mV, 141 at 250 mV, saturating at 147 from about 400 mV.
    * - 7
      - With the start-up gate on the wrong node, the zero-state run rests at leakage and settling judged against the current 200 us later passes at once.
      - high
@@ -54,7 +54,7 @@ Plan review
      - A counter that runs only from the signal edge to the reference edge reads 0 for a part with a -5 count offset, so full input gives 63 steps.
      - medium
      - The counter starts at 32 and counts up or down.
-     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures; over the 8 mismatch samples at ff_hot and 2.0 V in CI, 2 read 63 and the rest 64 (signoff/pending).
+     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures; over the 8 mismatch samples at ff_hot and 2.0 V in CI, five read 64, two 63 and one 60, where its reference edge settles within about 1 ns of a clock edge over 125 to 156 mV (extracted VTC core, signoff/pending).
 
 Review of the changed plan
 --------------------------
@@ -82,7 +82,7 @@ Review of the changed plan
      - With the first cut's curvature the last input steps are about 0.8 of the mean, so 68 clocks of span give only 62 or 63 distinct counts.
      - medium
      - Steps counts distinct counts; fast-end span budget 5.0 us.
-     - Rows count_steps and count_steps_mismatch. Result: DNL at most 0.21 LSB, but a step is still lost where the reference edge crosses a clock edge (signoff/pending).
+     - Rows count_steps and count_steps_mismatch. Result: DNL at most 0.20 LSB (extracted VTC core), but a step is still lost where the reference edge crosses a clock edge (signoff/pending).
    * - 12
      - Leaving test mode after a 250 mV tester level holds wake high with no field.
      - low
@@ -104,8 +104,8 @@ Review of the first circuits
    * - C1
      - The count read the preset in every frame because both done lines were still high at the first counting clock.
      - high
-     - Arming after a low sample (logic, done); comparator recovery inside the precharge (circuit, open).
-     - wake bench at tt. Result: 95 counts with the 100 mV carrier, 33 with the 10 mV carrier, wake set in 36.4 us and clear over 62 us.
+     - Arming after a low sample (logic); comparator inner nodes cleared by vtc_reset (circuit).
+     - wake bench at tt. Result: 87 and 88 counts in the full frames of the 100 mV carrier, 32 and 33 with the 10 mV carrier, wake set in 39.50 us and clear over 62 us (extracted VTC core, carrier at phase 0). The comparators recover inside the precharge: release_high is 0 in the vtc bench at every corner and supply.
    * - C2
      - Two d_cosim instances of one image in a deck stop the second.
      - high
@@ -115,7 +115,7 @@ Review of the first circuits
      - The comparator sat in triode at ss_cold and 1.6 V and held its output high.
      - high
      - A comparator with headroom for inputs from vdda down to 0.1 V below the trip level.
-     - vtc bench at ss_cold and 1.6 V, and a DC run of the comparator there. Result: the first stage's load is a 10 nA current source; the output holds low with the ramp 50 mV above the trip level for common levels from 1.10 V to vdda, and the vtc bench converts at ss_cold and 1.6 V (longest 16.18 us).
+     - vtc bench at ss_cold and 1.6 V, and a DC run of the comparator there. Result: the first stage's load is a 10 nA current source; the output holds low with the ramp 50 mV above the trip level for common levels from 1.10 V to vdda, and the vtc bench converts at ss_cold and 1.6 V (longest 16.99 us, extracted VTC core).
    * - C4
      - The well junctions of the detector followers and starving devices were missing.
      - medium
@@ -125,7 +125,7 @@ Review of the first circuits
      - The reference delay moved by 0.2 us while only the signal input swept, through a shared net.
      - low
      - Find and stiffen the net.
-     - The net was vtrip. Both comparator inputs are held once it fires. Result: the reference delay moves 44 to 63 ns over the signal sweep (vtc bench, every corner), against 0.2 us before, and the channel difference stays within 2.4 % of its best-fit line (a block bench of bias, tmux and vtc run outside the project and not committed; schematic). The remaining drift still costs a count step at ff_hot (finding 2, signoff/pending).
+     - The net was vtrip. Both comparator inputs are held once it fires. Result: the reference delay moves 44 to 63 ns over the signal sweep (vtc bench, every corner), against 0.2 us before, and the channel difference stays within 2.4 % of its best-fit line (a block bench of bias, tmux and vtc run outside the project and not committed; schematic). Block runs with an ideal buffer on each shared net in turn then found two more paths: the starving devices' drains ran into triode at the top of the span, so the precharge kicked ib_vtc by an amount that followed the input, and the signal comparator loads vtrip until it fires. A clamp now stops each fired ramp one Vsg under vdda, which removed the first (the reference edge does not move over the top 110 mV); the second still drifts the reference edge about 40 ns at ff_hot and costs a count step there (finding 2, three attempts in doc/failures.md, signoff/pending).
    * - C6
      - The channel offset was 5.7 counts over 30 samples at tt.
      - high

@@ -1,6 +1,6 @@
 # hulwake
 
-hulwake is a field-strength digitizer and wake-up detector for the 13.56 MHz listen path of an NFC chip in SKY130. The carrier from the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS gain stage and applied to the p-wells of two matched, body-driven current-starved VTC channels. The logic counts the 16 MHz clocks between the two channels' edges once every 20 us, publishes the count and raises `wake` when the count reaches a threshold on pins. The analog path draws about 1.4 uA at 1.8 V from a 1.6 to 2.0 V supply.
+hulwake is a field-strength digitizer and wake-up detector for the 13.56 MHz listen path of an NFC chip in SKY130. The carrier from the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS gain stage and applied to the p-wells of two matched, body-driven current-starved VTC channels. The logic counts the 16 MHz clocks between the two channels' edges once every 20 us, publishes the count and raises `wake` when the count reaches a threshold on pins. The analog path draws about 1.45 uA at 1.8 V from a 1.6 to 2.0 V supply. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  coil (bench)        +---------+ det_p  +------+ gain_p +-----+ body_sig +--------------+ sig_done
@@ -21,34 +21,39 @@ The two channels start on the same edge. The signal p-well follows the gain stag
 
 ## Results
 
-Figures from `signoff sim signoff/hulwake.toml BENCH` at the corner named, on the schematic (leaf cells from xschem, estimated wire loads), with the logic as RTL in Icarus through d_cosim. The VTC rows call for the extracted layout, which is not drawn yet, so they are judged on the schematic. Rows not met at every corner stand in [signoff/pending](signoff/pending).
+The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)). Each figure is the worst over the corners, supplies and samples that its row names, from the CI run of `signoff run` on signoff/hulwake.toml and signoff/vtc_core.toml at commit 9af17ac, with the bench that made it. The VTC core is the extracted layout (capacitance only) wherever a bench holds it; the other blocks are schematics with estimated wire loads, and the logic runs as RTL in Icarus through d_cosim. Rows not met stand in [signoff/pending](signoff/pending).
 
-| Row | Limit | Worst figure | Where, run |
-|---|---|---|---|
-| Analog supply current at 1.8 V, tt, 27 C | at most 5 uA | 1.44 uA | tt, wake |
-| Analog supply current, every corner | at most 5 uA | 1.89 uA | ff_hot, wake |
-| VTC delay span | at least 4 us | 5.22 us | ff_hot, 2.0 V, vtc |
-| VTC longest delay | at most 18 us | 16.18 us | ss_cold, 1.6 V, vtc |
-| VTC deviation from best-fit line | at most 8 % (stretch 4 %) | 3.00 % | ss_cold, 1.6 V, vtc |
-| Untrimmed DNL | at most 0.8 LSB | 0.21 LSB | ss_cold, 2.0 V, vtc |
-| Count steps | at least 64 | 63 (not met) | ff_hot, 1.6 V, vtc; 64 at the other five |
-| Count steps over 8 mismatch samples | at least 64 | 63 (not met, 2 of 8 samples) | ff_hot, 2.0 V, vtc |
-| Wake set, 100 mV peak | at most 50 us | 36.4 us | every corner, wake, slowest carrier phase |
-| Wake clear, 10 mV peak | clear over at least 60 us | clear over 62 us | every corner, wake |
-| Wake set and clear over 8 mismatch samples | as above | 36.4 us, clear over 62 us | tt, wake |
-| Reference settling after a 10 us ramp | at most 50 us | 4.74 us | ss_cold, 70 C, startup |
-| Model VTC gain against transistors | within 5 % | 3.07 % | tt, model (2.05 % ss_cold, 2.84 % ff_hot) |
-| Logic bench around the model, failures | 0 | 0 in 1.73 million checks | Icarus, logic |
-| Logic reset, unknown outputs | 0 | 0 | Icarus, logic |
-| Logic flow: violations, slack slow, slack fast | 0, at least 0, at least 0 | 0, 0.368 ns, 0.151 ns | flow |
+| Row | Limit | Worst figure | Where | Bench | From |
+|---|---|---|---|---|---|
+| Analog supply current at 1.8 V, tt, 27 C | at most 5 uA | 1.45 uA | tt | wake | schematic, VTC extracted |
+| Analog supply current, 1.6 to 2.0 V, 0 to 70 C | at most 5 uA | 1.94 uA | ff_hot, 2.0 V | wake | schematic, VTC extracted |
+| VTC delay span over 0 to 250 mV | at least 4 us | 5.40 us | ff_hot, 2.0 V | vtc | extracted |
+| VTC longest delay | at most 18 us | 16.99 us | ss_cold, 1.6 V | vtc | extracted |
+| VTC deviation from the best-fit line | at most 8 % (stretch 4 %) | 2.92 % | ss_cold, 1.6 V | vtc | extracted |
+| Untrimmed DNL | at most 0.8 LSB | 0.20 LSB | ss_cold, 1.6 V | vtc | extracted |
+| Count steps over the 250 mV span | at least 64 | 63, not met | ff_hot, 2.0 V (64 at the other five points) | vtc | extracted |
+| Count steps over 8 mismatch samples | at least 64 | 60, not met | ff_hot, 2.0 V, sample 1 (five samples 64) | vtc | extracted |
+| Wake set, 100 mV peak, tt | at most 50 us | 39.50 us | tt, slowest carrier phase | wake | schematic, VTC extracted |
+| Wake clear, 10 mV peak, tt | clear over at least 60 us | 62 us | tt | wake | schematic, VTC extracted |
+| Wake set, every corner | at most 50 us | 39.50 us | every corner | wake | schematic, VTC extracted |
+| Wake clear, every corner | clear over at least 60 us | 62 us | every corner | wake | schematic, VTC extracted |
+| Wake set and clear over 8 mismatch samples | as above | 39.50 us, clear over 62 us | every sample | wake | schematic, VTC extracted |
+| Reference settling after a 10 us ramp | at most 50 us | 4.76 us | tt, 0 C | startup | schematic |
+| Model VTC gain against the transistors | within 5 % | 3.63 % | ff_hot (2.27 % ss_cold, 3.50 % tt) | model | model against extracted VTC |
+| Model VTC gain, delay per volt | at least 16 us/V | 21.3 us/V | ff_hot | model | model |
+| Logic bench around the model, failures | 0 | 0 | Icarus | logic | RTL and model |
+| Unknown outputs after reset | 0 | 0 | Icarus | logic | RTL |
+| Flow violations | 0 | 0 | sky130hd | flow | routed logic |
+| Worst slack, slow corner, 5 % derate | at least 0 | 0.368 ns | slow Liberty | flow | routed logic |
+| Worst slack, fast corner, 5 % derate | at least 0 | 0.151 ns | fast Liberty | flow | routed logic |
+| Logic power at 16 MHz | reported | 107.2 uW | typical Liberty | flow | routed logic |
+| No wake after leaving test mode from 250 mV | 0 | 0 | tt | mode_change | schematic, VTC extracted |
+| No valid in the two held frames | 0 | 0 | tt | mode_change | schematic, VTC extracted |
+| VTC core span alone, p-well bias 0 to 250 mV | at least 4 us | 5.48 us | ff_hot, 2.0 V | core (vtc_core) | extracted |
 
-The drawn VTC core (layout/vtc.tcl, 189.8 × 157.5 um) is DRC-clean in Magic and KLayout and matches its schematic in netgen (`signoff run signoff/vtc_core.toml`). Its extracted delays run 18 to 22 % over the schematic's, because long wiring trunks load the comparators and ramps, so at ss_cold and 1.6 V the zero-input edge falls outside the 19.5 us window and core_span has no value there; the span is met at the other five points (6.13 us at ff_hot and 2.0 V, extracted). Until the wiring is tightened the hulwake rows above are judged on the schematic.
+The two count-steps rows are not met after three recorded attempts (doc/failures.md): the reference edge still drifts about 40 ns over the signal sweep at ff_hot through the shared trip level, and where it crosses a clock edge a step is lost. The logic's power is reported apart from the analog current.
 
-The logic is reported apart from the analog current: 107 uW at 16 MHz at the typical Liberty corner with an input activity of 0.1 per clock, and 58 uW for the clock tree and flip-flop clock pins alone (flow, routed netlist).
-
-Beside these, the wake bench at tt reads 100.0 mV and 10.0 mV peak at `rf_in`, 42.7 mV of detector difference and 111 mV at the gain outputs with the 100 mV carrier, and frame counts of 85 (100 mV) and 33 (10 mV), against 103 and 33 at ss_cold and 69 and 33 at ff_hot. Over 30 mismatch samples at tt the zero-field count is 31.6 ± 2.6, the 10 mV count 32.5 ± 2.4 and the 100 mV count 84.7 ± 5.4, so the threshold of 48 sits 6.4 and 6.9 standard deviations from them (doc/records/wake_mismatch_tt.txt). The start-up branch draws 2.0 to 3.7 nA once settled (startup, every corner).
-
-The benches were also run once at the crossings of the ranges (ss at 2.0 V and 0 C, ff at 1.6 V and 70 C, ss devices with low R and C, ff devices with high R and C; `make crossings`, doc/records/crossings.txt, schematic). Every block works there: the reference settles within 5.3 us, wake sets in 36.4 us and stays clear over 62 us, the supply stays under 1.8 uA and the longest delay is 16.79 us, but the count steps read 63 at two of them, as at ff_hot and 1.6 V.
+The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its extracted delays run 4.3 to 4.9 % over the schematic's (`signoff run signoff/vtc_core.toml`). Over 30 mismatch samples at tt the zero-field count is 31.6 ± 2.6, the 10 mV count 32.5 ± 2.4 and the 100 mV count 84.7 ± 5.4, 6.4 and 6.9 standard deviations from the threshold of 48 (doc/records/wake_mismatch_tt.txt, schematic, before the ramp clamp and the drawn core). The carrier start-phase sweeps at tt, ss_cold and ff_hot find the slowest phase at a conversion start, where wake sets in 39.50 us (doc/records/phase_sweep_*.txt). The model's records give the count against carrier amplitude (wake from 48.9 mV), the full linearity and the phase sweep (doc/records/model_*_tt.txt).
 
 ## Tools
 
@@ -60,8 +65,11 @@ The project needs these on the path: `signoff` (the project's sign-off command),
 make            # netlists, the logic's d_cosim image, the whole-path bench at tt
 make test       # logic benches, measurement tests, then signoff run on every configuration
 make phase-sweep CORNER=tt   # carrier start-phase sweep, recorded in doc/records (outside CI)
+make supply-table            # supply current against supply and temperature, recorded in doc/records
+make model-records           # count against amplitude, linearity and phase from the model, recorded
 make crossings  # benches at the crossings of the ranges, recorded in doc/records (outside CI)
-make layout-drc layout-lvs   # the VTC core's own DRC and LVS runs
+make layout layout-drc layout-lvs   # the VTC core's GDS and its own DRC and LVS runs
+make plots PLOT_VTC="tt_1.6V=RUN/vtc_waves.txt ..."   # the datasheet's plots
 ```
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
@@ -78,5 +86,5 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | layout/ | Magic Tcl script of the VTC core, DRC, extraction and LVS targets |
 | flow/ | stock OpenROAD flow configuration and script for the logic |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table, failures, records |
+| doc/ | datasheet and its plots with their generator (plots.py), design review table, failures, records |
 | tests/ | measurement and model-fit tests, their cases, and the planted faults |

@@ -63,9 +63,9 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Cause: the first layout routes nets that leave a row on metal2 trunks at the cell's left and right margins. They add about 40 fF to each comparator's inner nodes and 382 fF to each ramp. With the comparator nodes' wiring removed from the extracted netlist, the ss_cold 1.6 V delay falls to 17.35 us, and with only the ramps' removed to 18.59 us (plain ngspice on the extracted netlist).
 - Fix: the two PMOS rows were merged into one that faces the comparators' NMOS row across a single wiring channel, so o1, o2, the inputs and the done lines run only there (3 to 9 fF each); nets that span channels climb on local metal4 trunks; each ramp leaves the MIM array by one lead from its outer unit. The cell shrank from 189.8 × 157.5 um to 161.1 × 129.4 um. The extracted delays now run 4.3 to 4.9 % over the schematic's at zero input, the longest is 16.98 us at ss_cold and 1.6 V, and core_span has a value at every corner and supply, least 5.48 us at ff_hot and 2.0 V (`signoff run signoff/vtc_core.toml`, extracted). The o1 nodes are the most sensitive left, about 0.06 us per fF.
 
-## A count step lost at ff_hot (open)
+## A count step lost at ff_hot (open after three attempts)
 
-- Seen: the vtc bench reads 63 steps at ff_hot and 1.6 V, and 62 to 64 over mismatch samples at ff_hot and 2.0 V (schematic). At 246 mV the signal edge moved 1.13 clocks from the step before while the reference edge moved 4.8 ns across a clock edge, so the count stood still.
+- Seen: the vtc bench reads 63 steps at ff_hot and 1.6 V, and 62 to 64 over mismatch samples at ff_hot and 2.0 V (schematic, before the clamp below). With the clamp and the extracted core it reads 64 at five of the six corner and supply points and 63 at ff_hot and 2.0 V, and over the 8 mismatch samples there five read 64, two 63 and one 60 (CI run). At 246 mV the signal edge moved 1.13 clocks from the step before while the reference edge moved 4.8 ns across a clock edge, so the count stood still.
 - Cause: the reference edge still drifts 44 to 63 ns over the signal sweep through the shared trip level, and at the fast end a step is only 1.1 to 1.4 clocks, so one crossing of a clock edge by the reference can cancel a step.
 - Attempt 1: a larger capacitor on `vtrip` (32 um and 48 um squares against 16 um), to soak up the comparators' charge. At ff_hot and 1.6 V the drift read 43 ns and 60 ns and the steps 63 and 64, with DNL 0.10 and 0.25 LSB (`signoff sim signoff/hulwake.toml vtc --corner ff_hot --at vdd=1.6` on scratch copies). The drift did not fall, and the one run with 64 steps owes it to where the edges fell against the clock, so the change was not kept.
 - Attempt 2: a clamp on each ramp, a diode-connected PMOS from vdda switched on by the channel's own done line, so that a fired ramp stops about one Vsg under vdda instead of running down into the starving devices' triode region. Block runs with an ideal buffer in turn on each shared net of the signal channel (outside the project, schematic) had shown two paths: at the top of the span the starving devices' drains fell to 0.07 V, and the precharge then kicked `ib_vtc` by an amount that followed the last frame's input, and at the low end the signal comparator loaded `vtrip` through its trip-side gate until it fired. The clamp removed the first. In the vtc bench at ff_hot the reference edge no longer moves over the top 110 mV (0.0 to 0.1 ns a step), but it still drifts 31 ns over the first 140 mV at 1.6 V and 30 ns at 2.0 V, and at 1.6 V a step is lost at 39 mV, so the bench reads 63 steps at 1.6 V and 64 at 2.0 V (`signoff sim signoff/hulwake.toml vtc --corner ff_hot --samples 0 --at vdd=1.6,2.0`, schematic). The clamp is kept.

@@ -104,7 +104,7 @@ The analog current averaged over the whole wake bench (carrier on and off), at t
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise of the clocked path is an estimate. A `.noise` analysis of the front end at rest, with the ramps held in their precharge, gives 275 uV rms at tt, 261 uV of it below 100 kHz, at the p-well inputs, differential, from 10 Hz to 100 MHz (`signoff sim signoff/hulwake.toml noise`, schematic front end). With the VTC gain of about 29 us/V at tt (model bench) that is about 0.14 of one 16 MHz count, rms. The VTC's own noise is estimated by hand: the kT/C noise of a 3.7 pF timing capacitor is 33 uV, 0.9 ns on a ramp of about 35 mV/us, and the starving current's shot noise over a 10 us ramp adds under 5 uV. These are small beside the quantisation of one count (62.5 ns) and the channel offset (2.6 counts, one standard deviation over 30 mismatch samples at tt).
+ngspice has no periodic noise analysis, so the noise of the clocked path is an estimate. A `.noise` analysis of the front end at rest, with the ramps held in their precharge, gives 275 uV rms at tt, 261 uV of it below 100 kHz, at the p-well inputs, differential, from 10 Hz to 100 MHz (`signoff sim signoff/hulwake.toml noise`, schematic front end). With the VTC gain of about 29 us/V at tt (model bench) that is about 0.13 of one 16 MHz count, rms. The VTC's own noise is estimated by hand: the kT/C noise of a 3.7 pF timing capacitor is 33 uV, 1.2 ns on a ramp of about 27 mV/us at tt, and the starving current's shot noise over a 10 us ramp adds under 5 uV. These are small beside the quantisation of one count (62.5 ns) and the channel offset (2.6 counts, one standard deviation over 30 mismatch samples at tt).
 
 ## Layout
 

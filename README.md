@@ -53,7 +53,7 @@ The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)).
 
 The two count-steps rows are not met after three recorded attempts (doc/failures.md): the reference edge still drifts about 40 ns over the signal sweep at ff_hot through the shared trip level, and where it crosses a clock edge a step is lost. The logic's power is reported apart from the analog current.
 
-The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its extracted delays run 4.3 to 4.9 % over the schematic's (`signoff run signoff/vtc_core.toml`). Over 30 mismatch samples at tt the zero-field count is 31.6 ± 2.6, the 10 mV count 32.5 ± 2.4 and the 100 mV count 84.7 ± 5.4, 6.4 and 6.9 standard deviations from the threshold of 48 (doc/records/wake_mismatch_tt.txt, schematic, before the ramp clamp and the drawn core). The carrier start-phase sweeps at tt, ss_cold and ff_hot find the slowest phase at a conversion start, where wake sets in 39.50 us (doc/records/phase_sweep_*.txt). The model's records give the count against carrier amplitude (wake from 48.9 mV), the full linearity and the phase sweep (doc/records/model_*_tt.txt).
+The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its extracted delays run 4.3 to 4.9 % over the schematic's (`signoff run signoff/vtc_core.toml`). Over 30 mismatch samples at tt the zero-field count is 31.6 ± 2.6, the 10 mV count 32.5 ± 2.4 and the 100 mV count 84.7 ± 5.4, 6.4 and 6.9 standard deviations from the threshold of 48 (doc/records/wake_mismatch_tt.txt, schematic, before the ramp clamp and the drawn core). The carrier start-phase sweeps at tt, ss_cold and ff_hot find the slowest phase at a conversion start, where wake sets in 39.50 us (doc/records/phase_sweep_*.txt). At the crossings of the ranges (`make crossings`, doc/records/crossings.txt) every figure is met, with 64 count steps and a longest delay of 17.49 us. The model's records give the count against carrier amplitude (wake from 48.9 mV), the full linearity and the phase sweep (doc/records/model_*_tt.txt).
 
 ## Tools
 

@@ -84,6 +84,8 @@ Every row of the specification, with its limit, its worst figure over the corner
 | No valid in the two held frames | 0 | 0 | tt | mode_change | schematic, VTC extracted |
 | VTC core span alone, p-well bias 0 to 250 mV | at least 4 us | 5.48 us | ff_hot, 2.0 V | core (vtc_core) | extracted |
 
+The benches were also run once at the crossings of the ranges: ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, and ff devices with high R and C (`make crossings`, doc/records/crossings.txt, extracted VTC core). Every row's figure is met there: the reference settles within 5.25 us, the supply stays at or under 1.80 uA, wake sets in 39.50 us and stays clear over 62 us, the count steps read 64 and the longest delay is 17.49 us (ff devices with high R and C).
+
 ## VTC delay against input
 
 ![VTC delay against test input](vtc_delay.png)
@@ -121,6 +123,5 @@ The logic is reported apart from the analog current. The kit's stock OpenROAD fl
 Two rows of the specification are not met, and stand in signoff/pending with their best figures after three recorded attempts (the design failures notes, "A count step lost at ff_hot").
 
 - Count steps: 63 at ff_hot and 2.0 V, and 60 in the worst of 8 mismatch samples there. The reference edge still drifts about 40 ns over the signal sweep at ff_hot, because the signal comparator loads the shared trip level until it fires, and at the fast end an input step moves the signal edge only 1.2 to 1.4 clocks. Where the reference edge crosses a clock edge, or settles within a nanosecond of one, a step is lost. The DNL of the unquantised delay is at most 0.20 LSB, so the loss is in the quantisation and not in the transfer curve.
-- The crossing runs (ff devices at 1.6 V and 70 C, ss devices with low R and C) show the same lost step; they were run on the schematic before the ramp clamp.
 
 Only the VTC core is drawn; the other blocks are simulated as schematics with estimated wire loads.

@@ -34,7 +34,7 @@ Plan review
      - A fast ramp starts the beta multiplier through its gate capacitance alone, so a dead start-up circuit passes.
      - medium
      - The startup bench loads the bias with every client gate and adds a run from the zero-current state at full supply; the start-up branch current is printed.
-     - startup bench, both runs, at 0 C and 70 C. Result: at most 4.74 us (ss_cold, 70 C) over every corner, branch 2.0 to 3.7 nA once settled.
+     - startup bench, both runs, at 0 C and 70 C. Result: at most 4.76 us (tt, 0 C) over every corner, branch 2.0 to 3.7 nA once settled (CI run, schematic).
    * - 5
      - A carrier that starts 1 us after a conversion start is caught by that frame, so the bench missed the slowest phase.
      - medium
@@ -44,7 +44,7 @@ Plan review
      - A 100 mV carrier steers the pair only 56 to 71 %, so 100 mV does not reach 64 counts.
      - none
      - The 64 steps are the count's resolution, held by count_steps; the count spans carriers from about 10 to 200 mV.
-     - Count against carrier amplitude from the model (``make model-amplitude``, doc/records/model_amplitude_tt.txt, parameters fitted at tt). Result: 32 at 5 and 10 mV, 48 at 48.9 mV, 83 at 100 mV, 141 at 250 mV, saturating at 147 from about 400 mV.
+     - Count against carrier amplitude from the model (``make model-amplitude``, doc/records/model_amplitude_tt.txt, parameters fitted at tt, VTC core extracted). Result: 33 at 5 and 10 mV, 48 at 49.0 mV, 84 at 100 mV, 145 at 250 mV, saturating at 151 from about 400 mV.
    * - 7
      - With the start-up gate on the wrong node, the zero-state run rests at leakage and settling judged against the current 200 us later passes at once.
      - high

@@ -10,7 +10,9 @@ hulwake front end at rest: noise at the VTC's p-well inputs, an estimate from .n
 .param vdd=1.8
 
 * SUPPLY
-Vdda vdda 0 {vdd}
+Vdda supply_a 0 {vdd}
+Rdda supply_a vdda 2
+Cdda vdda 0 100p
 
 * COIL WITH NO FIELD
 * The EMF source is the noise analysis' input reference.
@@ -23,11 +25,13 @@ Ctune rf_in 0 137.5p
 Vtester tester 0 0
 Rpad tester pad 1k
 Cpad pad 0 1p
-Vsel test_sel 0 0
+Vsel sel_src 0 0
+Rsel sel_src test_sel 1k
 
 * The ramps sit in their precharge, so the operating point is a defined one.
 * The VTC's own noise (ramp kT/C, comparator) is estimated by hand in the datasheet.
-Vreset vtc_reset 0 {vdd}
+Vreset reset_src 0 {vdd}
+Rreset reset_src vtc_reset 1k
 
 xpath vdda 0 rf_in pad test_sel vtc_reset sig_done ref_done hulwake_analog
 
@@ -36,11 +40,11 @@ set num_threads=1
 op
 noise v(xpath.body_sig, xpath.body_ref) vemf dec 20 10 100meg
 setplot noise2
-let body_noise_uv = sqrt(onoise_total^2) * 1e6
+let body_noise_uv = onoise_total * 1e6
 print body_noise_uv
 noise v(xpath.body_sig, xpath.body_ref) vemf dec 20 10 100k
 setplot noise4
-let body_noise_100k_uv = sqrt(onoise_total^2) * 1e6
+let body_noise_100k_uv = onoise_total * 1e6
 print body_noise_100k_uv
 .endc
 .end

@@ -665,8 +665,8 @@ N 2500 -160 2500 -100 {}
 N 2500 -100 2540 -100 {}
 N 2540 -160 2580 -160 {}
 N 2580 -160 2580 -420 {}
-T {MCS, MCD: ramp clamp once fired, vdda - Vsg} 2660 -305 0 0 0.2 0.2 {}
-T {(under the trip, keeps MS, MW out of triode)} 2660 -290 0 0 0.2 0.2 {}
+T {MCD W2 L1: clamp at vdda - Vsg(100 nA), under the trip} 2660 -305 0 0 0.2 0.2 {}
+T {MCS min switch, on once fired; keeps MS, MW out of triode} 2660 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6320 -250 0 0 {name=MCS_ref L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 6340 -280 6340 -420 {}
 N 6340 -250 6340 -280 {}
@@ -681,5 +681,5 @@ N 6300 -160 6300 -100 {}
 N 6300 -100 6340 -100 {}
 N 6340 -160 6380 -160 {}
 N 6380 -160 6380 -420 {}
-T {MCS, MCD: ramp clamp once fired, vdda - Vsg} 6460 -305 0 0 0.2 0.2 {}
-T {(under the trip, keeps MS, MW out of triode)} 6460 -290 0 0 0.2 0.2 {}
+T {MCD W2 L1: clamp at vdda - Vsg(100 nA), under the trip} 6460 -305 0 0 0.2 0.2 {}
+T {MCS min switch, on once fired; keeps MS, MW out of triode} 6460 -290 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 # hulwake
 
-hulwake is a field-strength digitizer and wake-up detector for the 13.56 MHz listen path of an NFC chip in SKY130. The carrier from the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS gain stage and applied to the p-wells of two matched, body-driven current-starved VTC channels. The logic counts the 16 MHz clocks between the two channels' edges once every 20 us, publishes the count and raises `wake` when the count reaches a threshold on pins. The analog path draws about 1.45 uA at 1.8 V from a 1.6 to 2.0 V supply. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+hulwake is a field-strength digitizer and wake-up detector for the 13.56 MHz listen path of an NFC chip in SKY130. The carrier from the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS gain stage and applied to the p-wells of two matched, body-driven current-starved VTC channels. The logic counts the 16 MHz clocks between the two channels' edges once every 20 us, publishes the count and raises `wake` when the count reaches a threshold on pins. The analog path draws 1.45 uA at 1.8 V and 27 C from a 1.6 to 2.0 V supply (wake bench at tt, VTC core extracted, other blocks schematic). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  coil (bench)        +---------+ det_p  +------+ gain_p +-----+ body_sig +--------------+ sig_done
@@ -53,7 +53,7 @@ The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)).
 
 The two count-steps rows are not met after three recorded attempts (doc/failures.md): the reference edge still drifts about 40 ns over the signal sweep at ff_hot through the shared trip level, and where it crosses a clock edge a step is lost. The logic's power is reported apart from the analog current.
 
-The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its extracted delays run 4.3 to 4.9 % over the schematic's (`signoff run signoff/vtc_core.toml`). Over 30 mismatch samples at tt the zero-field count is 31.6 ± 2.6, the 10 mV count 32.5 ± 2.4 and the 100 mV count 84.7 ± 5.4, 6.4 and 6.9 standard deviations from the threshold of 48 (doc/records/wake_mismatch_tt.txt, schematic, before the ramp clamp and the drawn core). The carrier start-phase sweeps at tt, ss_cold and ff_hot find the slowest phase at a conversion start, where wake sets in 39.50 us (doc/records/phase_sweep_*.txt). At the crossings of the ranges (`make crossings`, doc/records/crossings.txt) every figure is met, with 64 count steps and a longest delay of 17.49 us. The model's records give the count against carrier amplitude (wake from 48.9 mV), the full linearity and the phase sweep (doc/records/model_*_tt.txt).
+The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its extracted delays run 4.3 to 4.9 % over the schematic's (`signoff run signoff/vtc_core.toml`). Over 30 mismatch samples at tt the zero-field count is 31.6 ± 2.6, the 10 mV count 32.5 ± 2.4 and the 100 mV count 84.7 ± 5.4, 6.4 and 6.9 standard deviations from the threshold of 48 (doc/records/wake_mismatch_tt.txt, schematic, before the ramp clamp and the drawn core). The carrier start-phase sweeps at tt, ss_cold and ff_hot (VTC core extracted) find the slowest phase at a conversion start, where wake sets in 39.50 us (doc/records/phase_sweep_*.txt). At the crossings of the ranges (`make crossings`, doc/records/crossings.txt, VTC core extracted) every figure is met, with 64 count steps and a longest delay of 17.49 us. The model's records give the count against carrier amplitude (wake from 49.0 mV), the full linearity (64 steps, DNL 0.18 LSB) and the phase sweep (doc/records/model_*_tt.txt, parameters fitted at tt, VTC core extracted). The model finds its slowest phase at 3.0 us, with wake set in 36.5 us, where the transistors find 0 and 39.5 us: the model's detector answers a carrier that starts with a conversion inside that frame, and the transistors' does not.
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # hulwake datasheet
 
-hulwake measures the strength of the 13.56 MHz field on the listen path of an NFC chip and raises a wake flag when it is strong enough. It is built in SKY130 (sky130A) and runs from one 1.6 to 2.0 V supply over 0 to 70 C. The analog path draws about 1.4 uA at 1.8 V.
+hulwake measures the strength of the 13.56 MHz field on the listen path of an NFC chip and raises a wake flag when it is strong enough. It is built in SKY130 (sky130A) and runs from one 1.6 to 2.0 V supply over 0 to 70 C. The analog path draws 1.45 uA at 1.8 V and 27 C (wake bench at tt, VTC core extracted, other blocks schematic).
 
 The carrier at the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS differential stage and applied to the p-wells of two matched, body-driven current-starved delay channels. Once every 20 us both channels start on the same edge. The signal channel's p-well follows the positive gain output and the reference channel's the negative one, so the time between the two channels' edges grows with the field and is zero without it. The logic counts 16 MHz clocks between the edges, publishes the count and compares it with a threshold on pins.
 
@@ -25,7 +25,7 @@ The carrier at the tuned coil is rectified by a MOS envelope detector, amplified
 |---|---|---|
 | bias | beta multiplier (K = 8) in weak inversion with a cascoded PMOS mirror, giving a PTAT current of 50 nA units; a start-up injector that turns off once the loop runs; the trip level `vtrip` is vdda less a 200 nA copy of the bias current through a string of 19 core resistor units (2.11 MOhm) | 0.25 uA and 0.2 uA of trip current |
 | envdet | source-follower envelope detector in its own p-wells: a signal follower whose gate is AC-coupled to `rf_in` through about 1 pF and biased through high-po resistors, and a matched replica that sets `det_n`, both on 50 nA sinks with about 2 pF at the output | 0.15 uA |
-| gain | open-loop LVT PMOS differential pair (four 80 um² units a side, n-well on the tail) on high-po load resistors at a 125 mV common level, gain about 2.8 | 0.35 uA |
+| gain | open-loop LVT PMOS differential pair (four 80 um² units a side, n-well on the tail) on high-po load resistors at a 125 mV common level, gain about 2.6 (110.5 mV out for 42.6 mV in, wake bench at tt, schematic) | 0.35 uA |
 | tmux | transmission-gate multiplexer: in listen mode the p-wells follow the gain outputs, in test mode the signal p-well takes `test_in` and the reference p-well is grounded | none |
 | vtc | two current-starved channels, each a 3.7 pF MIM timing capacitor precharged to vdda and discharged by two body-driven and three weak nfet units (W4 L8) mirrored from `ib_vtc`; a two-stage comparator (NMOS pair on a 10 nA current-source load, LVT PMOS second stage) against `vtrip`, both inputs held once it fires, inner nodes cleared by `vtc_reset`, and a clamp that stops the ramp one Vsg under vdda once it has fired | 0.5 uA |
 | logic | frame sequencer, two-flop synchronisers, a 9-bit up/down counter preset to 32, threshold compare | reported apart |
@@ -90,13 +90,13 @@ The benches were also run once at the crossings of the ranges: ss devices at 2.0
 
 ![VTC delay against test input](vtc_delay.png)
 
-The signal channel's delay against the tester level at each corner and supply, from the vtc bench (65 levels in one transient). The delay falls almost linearly with the input, by 41 us/V at ss_cold, 31 us/V at tt and 22 us/V at ff_hot (model bench, the transistors' figure). The longest delay is 16.99 us at ss_cold and 1.6 V, the least span 5.40 us at ff_hot and 2.0 V, the deviation from the best-fit line at most 2.92 % and the DNL at most 0.20 LSB (`signoff sim signoff/hulwake.toml vtc --samples 0`, extracted core).
+The signal channel's delay against the tester level at each corner and supply, from the vtc bench (65 levels in one transient). The delay falls almost linearly with the input, by 41 us/V at ss_cold, 31 us/V at tt and 22 us/V at ff_hot (the transistors' figure that the model bench prints, extracted core). The longest delay is 16.99 us at ss_cold and 1.6 V, the least span 5.40 us at ff_hot and 2.0 V, the deviation from the best-fit line at most 2.92 % and the DNL at most 0.20 LSB (`signoff sim signoff/hulwake.toml vtc --samples 0`, extracted core).
 
 ## Count against carrier amplitude
 
 ![Count against carrier amplitude](count_amplitude.png)
 
-The count that the real-number model reads after four frames at each amplitude, with its parameters fitted on the transistors at tt (`make model-amplitude`, doc/records/model_amplitude_tt.txt). The count stays at 32 up to about 10 mV, reaches the threshold of 48 at 48.9 mV and saturates at 147 above about 400 mV, where the detector output is clipped by the gain stage. A 10 mV carrier reads 32 and a 100 mV carrier 83.
+The count that the real-number model reads after four frames at each amplitude, with its parameters fitted at tt on the transistors, VTC core extracted (`make model-amplitude`, doc/records/model_amplitude_tt.txt). The count stays at 33 up to about 10 mV, reaches the threshold of 48 at 49.0 mV and saturates at 151 from about 400 mV, where the detector output is clipped by the gain stage. A 10 mV carrier reads 33 and a 100 mV carrier 84.
 
 ## Supply current
 
@@ -106,7 +106,7 @@ The analog current averaged over the whole wake bench (carrier on and off), at t
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise of the clocked path is an estimate. A `.noise` analysis of the front end at rest, with the ramps held in their precharge, gives 275 uV rms at tt, 261 uV of it below 100 kHz, at the p-well inputs, differential, from 10 Hz to 100 MHz (`signoff sim signoff/hulwake.toml noise`, schematic front end). With the VTC gain of about 29 us/V at tt (model bench) that is about 0.13 of one 16 MHz count, rms. The VTC's own noise is estimated by hand: the kT/C noise of a 3.7 pF timing capacitor is 33 uV, 1.2 ns on a ramp of about 27 mV/us at tt, and the starving current's shot noise over a 10 us ramp adds under 5 uV. These are small beside the quantisation of one count (62.5 ns) and the channel offset (2.6 counts, one standard deviation over 30 mismatch samples at tt).
+ngspice has no periodic noise analysis, so the noise of the clocked path is an estimate. A `.noise` analysis of the front end at rest, with the ramps held in their precharge, gives 269 uV rms at tt, 258 uV of it below 100 kHz, at the p-well inputs, differential, from 10 Hz to 100 MHz (`signoff sim signoff/hulwake.toml noise`, schematic front end). With the VTC gain of about 29 us/V at tt (model bench) that is about 0.13 of one 16 MHz count, rms. The VTC's own noise is estimated by hand: the kT/C noise of a 3.7 pF timing capacitor is 33 uV, 1.2 ns on a ramp of about 27 mV/us at tt, and the starving current's shot noise over a 10 us ramp adds under 5 uV. These are small beside the quantisation of one count (62.5 ns) and the channel offset (2.6 counts, one standard deviation over 30 mismatch samples at tt).
 
 ## Layout
 

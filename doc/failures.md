@@ -71,3 +71,16 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Attempt 2: a clamp on each ramp, a diode-connected PMOS from vdda switched on by the channel's own done line, so that a fired ramp stops about one Vsg under vdda instead of running down into the starving devices' triode region. Block runs with an ideal buffer in turn on each shared net of the signal channel (outside the project, schematic) had shown two paths: at the top of the span the starving devices' drains fell to 0.07 V, and the precharge then kicked `ib_vtc` by an amount that followed the last frame's input, and at the low end the signal comparator loaded `vtrip` through its trip-side gate until it fired. The clamp removed the first. In the vtc bench at ff_hot the reference edge no longer moves over the top 110 mV (0.0 to 0.1 ns a step), but it still drifts 31 ns over the first 140 mV at 1.6 V and 30 ns at 2.0 V, and at 1.6 V a step is lost at 39 mV, so the bench reads 63 steps at 1.6 V and 64 at 2.0 V (`signoff sim signoff/hulwake.toml vtc --corner ff_hot --samples 0 --at vdd=1.6,2.0`, schematic). The clamp is kept.
 - Attempt 3: the trip level held on each channel's own capacitor from the release until that channel fires, a cascode under each ramp so that the starving devices' drains no longer follow it, and a trip string of 4 units at 8.5 times the bias current (0.44 MOhm) so that the held levels are restored within the precharge. In block runs of 16 frames the reference edge stayed within 4 ns over the sweep at ff_hot. In the vtc bench it did not: the reference edge fell 29 ns at ff_hot and 1.6 V and 220 ns at ss_cold and 1.6 V over the 65 frames, a slow settling that the short block runs had not reached, the bench again read 63 steps at ff_hot and 1.6 V, and the longest delay at ss_cold grew to 18.46 us against 18 us (`signoff sim signoff/hulwake.toml vtc` on a copy of the project, schematic). The change was not kept.
 - A last variant kept the clamp and changed only the trip string, to 4 units at 9.5 times the bias current, so that the shared trip level sits on 0.44 MOhm. The reference edge's drift halved, to 15 ns at ff_hot, but the lost step moved to ff_hot and 2.0 V (63) and the longest delay at ss_cold and 1.6 V grew to 18.58 us, so it was not kept either (same bench and copy, schematic).
+
+## Model detector fit 9 to 20 % off
+
+- Seen: the model bench fitted its detector law to the transistor detector only within 9 to 20 % at tt, ss_cold and ff_hot (`signoff sim signoff/hulwake.toml model`, schematic).
+- Cause: not the law. At ngspice's default reltol of 1e-3 the 5 mV rise (0.13 mV on a 0.44 V node) came out 12 to 20 % high; the zero level was read 28 to 30 us after the supply ramp, while the detector settles for about 80 us; and the small steps followed the 100 mV carrier, whose slow recovery crept into them.
+- Fix: the detector deck runs at reltol 1e-4, reads the zero level at 90 us, and takes the small steps straight from zero field before the large ones. The same law now fits within 1.5 to 1.8 % at the three corners, and model_gain is 2.27 to 3.63 % against the extracted core (CI run).
+
+## Model and transistors disagree on the slowest carrier phase (open)
+
+- Seen: the model's phase sweep finds the slowest start at 3.0 us after a conversion start, with wake set in 36.5 us, while the transistor sweeps at tt, ss_cold and ff_hot find it at 0, a carrier that starts with a conversion, with 39.5 us (`make model-phase`, parameters fitted at tt, VTC core extracted; `make phase-sweep`).
+- Cause: the model's detector and gain stage reach a count over the threshold in the frame that starts with the carrier, and the transistors' do not; the model's rise at carrier onset is faster than the followers' and the p-well filter's. Not traced further.
+- Fix: open. Both set times are well inside 50 us, and the wake bench uses the transistors' slowest phase.
+

@@ -184,6 +184,7 @@ def figures(records):
         "deviation_pct": 100 * deviation / span,
         "dnl_lsb": max(abs(step / mean_step - 1) for step in steps),
         "steps": len(set(counts)) - 1,
+        "smallest_increment": min(later - earlier for earlier, later in zip(counts, counts[1:])),
         "ref_range_us": max(references) - min(references),
         "release_high": sum(not record["released_low"] for record in records),
         "count_zero_input": counts[0],

@@ -51,7 +51,7 @@ def write_run(folder, delays, references=None, counts=None, inputs=None, sig_hig
     """The wrdata file of a test-mode run: one frame in normal mode, HELD held frames, then one frame per delay (us)."""
     frames = len(delays)
     references = references or [13.0] * frames
-    counts = counts if counts is not None else [32 + 2 * i for i in range(frames)]
+    counts = counts if counts is not None else [64 + 2 * i for i in range(frames)]
     inputs = inputs or evenly(frames)
     total = 1 + HELD + frames
     start = [1e-6 + k * PERIOD for k in range(total + 1)]
@@ -63,7 +63,7 @@ def write_run(folder, delays, references=None, counts=None, inputs=None, sig_hig
         reset_edges += [(release, 0.0), (start[k + 1], VDD)]
         if test >= 0 or k == 0:
             valid_edges += [(start[k + 1] + 10e-9, VDD), (start[k + 1] + 72.5e-9, 0.0)]
-            count_edges.append((start[k + 1] + 5e-9, 32.0 if k == 0 else float(counts[test])))
+            count_edges.append((start[k + 1] + 5e-9, 64.0 if k == 0 else float(counts[test])))
         level_edges.append((start[k] + 0.1e-6, inputs[test] if test >= 0 else 0.0))
 
         sig_delay = delays[test] if test >= 0 else 13.0
@@ -136,8 +136,9 @@ class Figures(unittest.TestCase):
         self.assertEqual(values["steps"], 64)
         self.assertEqual(values["release_high"], 0)
         self.assertAlmostEqual(values["ref_range_us"], 0.0, places=5)
-        self.assertEqual(values["count_zero_input"], 32)
-        self.assertEqual(values["count_full_input"], 160)
+        self.assertEqual(values["count_zero_input"], 64)
+        self.assertEqual(values["count_full_input"], 192)
+        self.assertEqual(values["smallest_increment"], 2)
 
     def test_delay_rising_with_input(self):
         values = self.figures(line(6.6, 0.1))
@@ -212,17 +213,31 @@ class Figures(unittest.TestCase):
     # COUNTS
 
     def test_steps_come_from_the_counts(self):
-        self.assertEqual(self.figures(line(), counts=[32] * 65)["steps"], 0)
-        counts = [32 + 2 * i for i in range(65)]
+        values = self.figures(line(), counts=[64] * 65)
+        self.assertEqual(values["steps"], 0)
+        self.assertEqual(values["smallest_increment"], 0)
+        counts = [64 + 2 * i for i in range(65)]
         counts[40] = counts[39]
         counts[41] = counts[42]
-        self.assertEqual(self.figures(line(), counts=counts)["steps"], 62)
+        values = self.figures(line(), counts=counts)
+        self.assertEqual(values["steps"], 62)
+        self.assertEqual(values["smallest_increment"], 0)
+
+    def test_smallest_increment_picks_the_worst(self):
+        for first, second in ((5, 60), (60, 5)):
+            with self.subTest(first=first, second=second):
+                # A step of one LSB at one input and of three at another, against two elsewhere.
+                counts = [64 + 2 * i - (i >= first) + (i >= second) for i in range(65)]
+                values = self.figures(line(), counts=counts)
+                self.assertEqual(values["smallest_increment"], 1)
+                self.assertEqual(values["steps"], 64)
 
     def test_steps_in_any_order(self):
         counts = [200 - i for i in range(65)]
         counts[3], counts[60] = counts[60], counts[3]
         values = self.figures(line(), counts=counts)
         self.assertEqual(values["steps"], 64)
+        self.assertEqual(values["smallest_increment"], -58)
         self.assertEqual(values["count_zero_input"], 200)
         self.assertEqual(values["count_full_input"], 136)
 
@@ -293,8 +308,8 @@ class Figures(unittest.TestCase):
         self.fails(line(), inputs=inputs)
 
     def test_count_between_whole_numbers(self):
-        counts = [32 + 2 * i for i in range(65)]
-        counts[5] = 42.5
+        counts = [64 + 2 * i for i in range(65)]
+        counts[5] = 74.5
         self.fails(line(), counts=counts)
 
     def test_flat_delay(self):
@@ -302,7 +317,10 @@ class Figures(unittest.TestCase):
 
 
 class Recorded(unittest.TestCase):
-    """The first 100 us of a tt run at 1.8 V, thinned away from the edges: frame 3 at 0 mV and frame 4 at 3.9 mV."""
+    """The first 100 us of a tt run at 1.8 V, thinned away from the edges: frame 3 at 0 mV and frame 4 at 3.9 mV.
+
+    The run was made with the earlier counter on whole clocks (preset 32), which the script reads alike.
+    """
 
     def test_whole_run_expected(self):
         done, _ = run_script(CASES / "vtc_short")

@@ -37,6 +37,22 @@ if {$env(REPORT_KIND) eq "timing"} {
   report_checks -path_delay min -digits 3 > $env(REPORT_OUT).min.rpt
   puts $out "setup [sta::time_sta_ui [sta::worst_slack_cmd max]]"
   puts $out "hold [sta::time_sta_ui [sta::worst_slack_cmd min]]"
+
+  # Paths launched on the falling edge and captured on the rising edge are
+  # reported apart, because the duty cycle sets their budget.
+  set half_cycle [find_timing_paths -path_delay max -fall_from [get_clocks clk] \
+    -rise_to [get_clocks clk] -group_path_count 1000 -endpoint_path_count 1]
+  if {[llength $half_cycle] == 0} { error "no path from the falling to the rising edge was timed" }
+  set worst_half {}
+  foreach path_end $half_cycle {
+    set slack [get_property $path_end slack]
+    if {$worst_half eq {} || $slack < $worst_half} { set worst_half $slack }
+  }
+  puts $out "half_cycle $worst_half"
+
+  # The path ends above are freed by the next search, so they are read first.
+  report_checks -path_delay max -fall_from [get_clocks clk] -rise_to [get_clocks clk] -digits 3 \
+    > $env(REPORT_OUT).half.rpt
 }
 
 # POWER

@@ -70,8 +70,12 @@ drc=$(value checks drc)
 slow=$(worst slow)
 fast=$(worst fast)
 power=$(value typical power_w)
+half_slow=$(value slow half_cycle)
+half_fast=$(value fast half_cycle)
 
 echo "violations = $(( drc + antenna ))"
 echo "slack_slow_ns = $slow"
 echo "slack_fast_ns = $fast"
+echo "half_cycle_slack_slow_ns = $half_slow"
+echo "half_cycle_slack_fast_ns = $half_fast"
 awk -v watts="$power" 'BEGIN { printf "power_uw = %.1f\n", watts * 1e6 }'

@@ -5,7 +5,7 @@
 module hulwake_logic #(
   parameter int         FRAME_CLOCKS = 320,
   parameter int         RESET_CLOCKS = 8,
-  parameter logic [8:0] PRESET       = 9'd32  // a zero field reads 32, so an offset never clips at 0
+  parameter logic [8:0] PRESET       = 9'd64  // a zero field reads 64, so an offset never clips at 0
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -43,21 +43,53 @@ module hulwake_logic #(
 
   // INPUT SYNCHRONISERS
 
-  logic [1:0] sig_sync;
-  logic [1:0] ref_sync;
+  // Each done line is sampled on both clock edges, two flops each. The
+  // falling-edge copy is retimed on the rising edge, so every clock brings
+  // two samples half a clock apart: early (falling) and late (rising).
+  logic [1:0] sig_rise_sync;
+  logic [1:0] ref_rise_sync;
   logic [1:0] mode_sync;
+  logic [1:0] sig_fall_sync;
+  logic [1:0] ref_fall_sync;
+  logic       sig_early;
+  logic       ref_early;
+  logic       sig_late;
+  logic       ref_late;
 
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
-      sig_sync  <= '0;
-      ref_sync  <= '0;
-      mode_sync <= '0;
+      sig_rise_sync <= '0;
+      ref_rise_sync <= '0;
+      mode_sync     <= '0;
     end else begin
-      sig_sync  <= {sig_sync[0], sig_done};
-      ref_sync  <= {ref_sync[0], ref_done};
-      mode_sync <= {mode_sync[0], test_mode};
+      sig_rise_sync <= {sig_rise_sync[0], sig_done};
+      ref_rise_sync <= {ref_rise_sync[0], ref_done};
+      mode_sync     <= {mode_sync[0], test_mode};
     end
   end
+
+  always_ff @(negedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) begin
+      sig_fall_sync <= '0;
+      ref_fall_sync <= '0;
+    end else begin
+      sig_fall_sync <= {sig_fall_sync[0], sig_done};
+      ref_fall_sync <= {ref_fall_sync[0], ref_done};
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) begin
+      sig_early <= 1'b0;
+      ref_early <= 1'b0;
+    end else begin
+      sig_early <= sig_fall_sync[1];
+      ref_early <= ref_fall_sync[1];
+    end
+  end
+
+  assign sig_late = sig_rise_sync[1];
+  assign ref_late = ref_rise_sync[1];
 
   // FRAME SEQUENCER
 
@@ -104,24 +136,45 @@ module hulwake_logic #(
   // DIFFERENCE COUNTER
 
   // A channel arms on a low sample taken after the release, and its edge is
-  // the next rise. A done line still high from the last frame, or stuck,
-  // then arms nothing instead of starting the count at the release.
+  // the next high sample of either copy. A done line still high from the
+  // last frame, or stuck, then arms nothing instead of starting the count.
+  // Each half-clock sample in which only the signal edge has been seen adds
+  // one LSB and each in which only the reference edge has been seen takes
+  // one off, counted only once both channels have armed.
   logic [8:0] counter;
-  logic       sig_armed;
-  logic       ref_armed;
-  logic       sig_seen;
-  logic       ref_seen;
   logic       arming;
-  logic       count_up;
-  logic       count_down;
+  logic       sig_armed, ref_armed;
+  logic       sig_seen, ref_seen;
+  logic       sig_armed_early, ref_armed_early;
+  logic       sig_seen_early, ref_seen_early;
+  logic       sig_armed_late, ref_armed_late;
+  logic       sig_seen_late, ref_seen_late;
+  logic [1:0] steps_up;
+  logic [1:0] steps_down;
+  logic [9:0] counter_sum;  // one bit over the counter, to saturate on the sum
+  logic [8:0] counter_next;
 
-  // The step is added rather than chosen in an if, so an unknown flag
+  assign arming = (frame >= ARM_START);
+
+  assign sig_armed_early = sig_armed || (arming && !sig_early);
+  assign ref_armed_early = ref_armed || (arming && !ref_early);
+  assign sig_seen_early  = sig_seen || (sig_armed && sig_early);
+  assign ref_seen_early  = ref_seen || (ref_armed && ref_early);
+
+  assign sig_armed_late = sig_armed_early || (arming && !sig_late);
+  assign ref_armed_late = ref_armed_early || (arming && !ref_late);
+  assign sig_seen_late  = sig_seen_early || (sig_armed_early && sig_late);
+  assign ref_seen_late  = ref_seen_early || (ref_armed_early && ref_late);
+
+  // The steps are added rather than chosen in an if, so an unknown flag
   // reaches the count in simulation instead of being read as false.
-  // Nothing is counted until both channels have armed, so a done line that
-  // never falls leaves the frame at the preset instead of a full count.
-  assign count_up   = sig_armed && ref_armed && sig_seen && !ref_seen && (counter != '1);
-  assign count_down = sig_armed && ref_armed && ref_seen && !sig_seen && (counter != '0);
-  assign arming     = (frame >= ARM_START);
+  assign steps_up = {1'b0, sig_armed_early && ref_armed_early && sig_seen_early && !ref_seen_early}
+                  + {1'b0, sig_armed_late && ref_armed_late && sig_seen_late && !ref_seen_late};
+  assign steps_down = {1'b0, sig_armed_early && ref_armed_early && ref_seen_early && !sig_seen_early}
+                    + {1'b0, sig_armed_late && ref_armed_late && ref_seen_late && !sig_seen_late};
+
+  assign counter_sum  = {1'b0, counter} + {8'd0, steps_up} - {8'd0, steps_down};
+  assign counter_next = counter_sum[9] ? (steps_down != '0 ? 9'd0 : 9'd511) : counter_sum[8:0];
 
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
@@ -137,19 +190,23 @@ module hulwake_logic #(
       sig_seen  <= 1'b0;
       ref_seen  <= 1'b0;
     end else if (converting) begin
-      sig_armed <= sig_armed || (arming && !sig_sync[1]);
-      ref_armed <= ref_armed || (arming && !ref_sync[1]);
-      sig_seen  <= sig_seen || (sig_armed && sig_sync[1]);
-      ref_seen  <= ref_seen || (ref_armed && ref_sync[1]);
-      counter   <= counter + {8'd0, count_up} - {8'd0, count_down};
+      sig_armed <= sig_armed_late;
+      ref_armed <= ref_armed_late;
+      sig_seen  <= sig_seen_late;
+      ref_seen  <= ref_seen_late;
+      counter   <= counter_next;
     end
   end
 
   // FRAME RESULT
 
-  logic publish;
+  // A frame in which either channel never fired publishes the preset, so a
+  // done line stuck high or low reads as no field.
+  logic       publish;
+  logic [8:0] result;
 
   assign publish = frame_end && (hold_frames == '0);
+  assign result  = (sig_seen && ref_seen) ? counter : PRESET;
 
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
@@ -161,8 +218,8 @@ module hulwake_logic #(
       if (mode_change) begin
         wake <= 1'b0;  // a tester level is never carried into normal operation
       end else if (publish) begin
-        count <= counter;
-        wake  <= (counter >= threshold);
+        count <= result;
+        wake  <= (result >= threshold);
       end
     end
   end

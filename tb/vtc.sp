@@ -9,6 +9,11 @@ hulwake VTC in test mode, 65 static levels from the tester pad, logic by d_cosim
 
 .param vdd=1.8
 
+* CLOCK DUTY
+* Both clock edges are counted, so the duty sets the two half-clock LSBs.
+* The 2 ns edges cross vdd/2 halfway, so the high time is duty times 62.5 ns.
+.param duty=0.5
+
 * SUPPLIES
 Vdda supply_a 0 PWL(0 0 2u {vdd})
 Rdda supply_a vdda 2
@@ -69,7 +74,7 @@ xrcv_sig sig_done 0 0 vccd vccd sig_in sky130_fd_sc_hd__buf_1
 xrcv_ref ref_done 0 0 vccd vccd ref_in sky130_fd_sc_hd__buf_1
 
 * CLOCK, RESET, TEST MODE AND THRESHOLD 0
-Vclk clock 0 PULSE(0 {vdd} 0 2n 2n 29.25n 62.5n)
+Vclk clock 0 PULSE(0 {vdd} 0 2n 2n {duty*62.5n-2n} 62.5n)
 Rclk clock clk 50
 Vrst reset_src 0 PWL(0 0 200n 0 202n {vdd})
 Rrst reset_src rstn 1k

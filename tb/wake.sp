@@ -61,7 +61,7 @@ xdrive_sel sel_dig 0 0 vccd vccd test_sel sky130_fd_sc_hd__buf_1
 xsense_sig sig_done 0 0 vccd vccd sig_in sky130_fd_sc_hd__buf_1
 xsense_ref ref_done 0 0 vccd vccd ref_in sky130_fd_sc_hd__buf_1
 
-* CLOCK, RESET, MODE AND THRESHOLD 48
+* CLOCK, RESET, MODE AND THRESHOLD 96
 * The clock comes from the bench with 2 ns edges through 50 Ohm.
 Vclk clk_src 0 PULSE(0 {vdd} 0 2n 2n 29.25n 62.5n)
 Rclk clk_src clk 50
@@ -74,8 +74,8 @@ Vhigh high 0 {vdd}
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hulwake_cosim.vvp"]
 
-* threshold[8:0] = 0 0 0 1 1 0 0 0 0
-abridge [clk rstn low sig_in ref_in low low low high high low low low low]
+* threshold[8:0] = 0 0 1 1 0 0 0 0 0
+abridge [clk rstn low sig_in ref_in low low high high low low low low low]
 + [dclk drst dmode dsig dref th8 th7 th6 th5 th4 th3 th2 th1 th0] to_digital
 alogic [th8 th7 th6 th5 th4 th3 th2 th1 th0 dref dsig dmode drst dclk]
 + [c8 c7 c6 c5 c4 c3 c2 c1 c0 dwake dvalid dsel dreset] logic

@@ -5,25 +5,27 @@ module logic_tb;
   localparam real CLOCK_NS     = 62.5;
   localparam int  FRAME_CLOCKS = 320;
   localparam int  RESET_CLOCKS = 8;
-  localparam int  LONG_FRAME   = 640;
-  localparam int  PRESET       = 32;
-  localparam int  NEVER        = 1_000_000;  // edge clock of a line that never rises in the frame
-  localparam int  WATCHDOG_NS  = 100_000_000;
+  localparam int  ARM_CLOCK    = RESET_CLOCKS + 3;                    // first clock that counts samples
+  localparam int  SAMPLES      = 2 * (FRAME_CLOCKS - 1 - ARM_CLOCK);  // half-clock samples a frame can use
+  localparam int  PRESET       = 64;
+  localparam int  THRESHOLD    = 96;
+  localparam real NEVER_NS     = 1.0e9;
+  localparam real GUARD_NS     = 0.05;  // closest a done edge may come to a clock edge and still be judged
+  localparam int  WATCHDOG_NS  = 150_000_000;
 
   // VTC channel parameters, the model's own defaults
-  localparam real CAPACITANCE      = 3.6e-12;
-  localparam real LONG_CAPACITANCE = 7.2e-12;  // the long-frame copy needs an edge later than 28.9 us
-  localparam real LEVEL_START      = 1.8;
-  localparam real LEVEL_TRIP       = 1.4;
-  localparam real CURRENT_WEAK     = 50.0e-9;
-  localparam real CURRENT_STARVE   = 35.0e-9;
-  localparam real BODY_GAIN        = 0.3;
-  localparam real SURFACE          = 0.8;
-  localparam real COMPARATOR_NS    = 50.0;
-  localparam real LATE_CLEAR_NS    = 600.0;
-  localparam real TEMP_C           = 27.0;
-  localparam real BODY_COMMON      = 0.125;  // both p-wells with no field
-  localparam real BODY_NONE        = -1.0;   // 28.7 us (57.4 us in the long copy), past the window
+  localparam real CAPACITANCE    = 3.6e-12;
+  localparam real LEVEL_START    = 1.8;
+  localparam real LEVEL_TRIP     = 1.4;
+  localparam real CURRENT_WEAK   = 50.0e-9;
+  localparam real CURRENT_STARVE = 35.0e-9;
+  localparam real BODY_GAIN      = 0.3;
+  localparam real SURFACE        = 0.8;
+  localparam real COMPARATOR_NS  = 50.0;
+  localparam real LATE_CLEAR_NS  = 600.0;
+  localparam real TEMP_C         = 27.0;
+  localparam real BODY_COMMON    = 0.125;  // both p-wells with no field
+  localparam real BODY_NONE      = -1.0;   // 28.7 us, past the frame
 
   // CHECKS AND CASES
 
@@ -34,7 +36,6 @@ module logic_tb;
   int    case_checks[$];
   int    case_results[$];  // frame results judged
   int    current_case = 0;
-  int    long_case    = 0;
 
   function automatic void check(input bit ok, input string what, input int owner = -1);
     int index;
@@ -59,29 +60,36 @@ module logic_tb;
 
   // CLOCK AND INPUTS
 
-  logic       clk            = 1'b0;
-  logic       rst_n          = 1'b0;
-  logic       long_rst_n     = 1'b0;
-  logic       test_mode      = 1'b0;
-  logic [8:0] threshold      = 9'd48;
-  logic [8:0] long_threshold = 9'd511;
+  logic       clk       = 1'b0;
+  logic       rst_n     = 1'b0;
+  logic       test_mode = 1'b0;
+  logic [8:0] threshold = THRESHOLD;
+  real        duty      = 0.5;  // high share of the period
+  real        next_duty = 0.5;
 
-  always #(CLOCK_NS / 2.0) clk = ~clk;
+  // Each phase's length is fixed when it starts, so a duty change made while
+  // the clock is low keeps every rising edge on the 62.5 ns grid.
+  always begin
+    #(CLOCK_NS * (1.0 - duty)) clk = 1'b1;
+    #(CLOCK_NS * duty) clk = 1'b0;
+  end
 
   // P-WELLS AND DONE LINES
 
-  real field_sig     = BODY_COMMON;
-  real field_ref     = BODY_COMMON;
-  real test_level    = 0.0;
+  real field_sig      = BODY_COMMON;
+  real field_ref      = BODY_COMMON;
+  real test_level     = 0.0;
   real body_sig;
   real body_ref;
-  real long_body_sig = BODY_COMMON;
-  real long_body_ref = BODY_COMMON;
-  bit  sig_stuck     = 1'b0;
-  bit  ref_stuck     = 1'b0;
-  bit  late_clear    = 1'b0;
+  bit  sig_stuck_high = 1'b0;
+  bit  ref_stuck_high = 1'b0;
+  bit  sig_stuck_low  = 1'b0;
+  bit  ref_stuck_low  = 1'b0;
+  bit  late_clear     = 1'b0;
   bit  sig_late;
   bit  ref_late;
+  real sig_late_until;  // end of the hold, fixed when vtc_reset rises
+  real ref_late_until;
 
   logic vtc_reset;
   logic test_sel;
@@ -117,26 +125,37 @@ module logic_tb;
 
   // The channel's own LATE_CLEAR never clears a done line while the
   // precharge is shorter than the late clear, because the release restarts
-  // its wait. The bench therefore holds each line high for 600 ns after
-  // vtc_reset rises instead.
-  int precharges = 0;
+  // its wait. The bench therefore holds each line high itself, 600 ns after
+  // vtc_reset rises unless a case asks for longer.
+  int  precharges  = 0;
+  real sig_hold_ns = LATE_CLEAR_NS;
+  real ref_hold_ns = LATE_CLEAR_NS;
 
   always @(posedge vtc_reset) begin
     int started;
 
     precharges++;
-    started  = precharges;
-    sig_late = late_clear && channel_sig_done;
-    ref_late = late_clear && channel_ref_done;
-    #(LATE_CLEAR_NS);
-    if (started == precharges) begin
-      sig_late = 1'b0;
-      ref_late = 1'b0;
-    end
+    started        = precharges;
+    sig_late       = late_clear && channel_sig_done;
+    ref_late       = late_clear && channel_ref_done;
+    sig_late_until = $realtime + sig_hold_ns;
+    ref_late_until = $realtime + ref_hold_ns;
+    fork
+      begin
+        #(sig_late_until - $realtime);
+        if (started == precharges)
+          sig_late = 1'b0;
+      end
+      begin
+        #(ref_late_until - $realtime);
+        if (started == precharges)
+          ref_late = 1'b0;
+      end
+    join
   end
 
-  assign sig_done = channel_sig_done || sig_late || sig_stuck;
-  assign ref_done = channel_ref_done || ref_late || ref_stuck;
+  assign sig_done = !sig_stuck_low && (channel_sig_done || sig_late || sig_stuck_high);
+  assign ref_done = !ref_stuck_low && (channel_ref_done || ref_late || ref_stuck_high);
 
   // DESIGN UNDER TEST
 
@@ -158,59 +177,14 @@ module logic_tb;
     .valid     (valid)
   );
 
-  // LONG-FRAME COPY
-
-  // A 320-clock frame cannot carry the counter to 511, so a copy with a
-  // 640-clock frame and slower channels shows the upper saturation. It is
-  // held in reset outside its case.
-  logic       long_vtc_reset;
-  logic       long_test_sel;
-  logic       long_sig_done;
-  logic       long_ref_done;
-  logic       long_wake;
-  logic       long_valid;
-  logic [8:0] long_count;
-  real        long_ramp_sig;
-  real        long_ramp_ref;
-
-  hulwake_vtc_channel #(
-    .CAPACITANCE(LONG_CAPACITANCE), .LEVEL_START(LEVEL_START), .LEVEL_TRIP(LEVEL_TRIP),
-    .CURRENT_WEAK(CURRENT_WEAK), .CURRENT_STARVE(CURRENT_STARVE), .BODY_GAIN(BODY_GAIN),
-    .SURFACE(SURFACE), .COMPARATOR_NS(COMPARATOR_NS), .TEMP_C(TEMP_C)
-  ) long_vtc_sig (
-    .vtc_reset(long_vtc_reset), .body(long_body_sig), .done(long_sig_done), .ramp(long_ramp_sig)
-  );
-
-  hulwake_vtc_channel #(
-    .CAPACITANCE(LONG_CAPACITANCE), .LEVEL_START(LEVEL_START), .LEVEL_TRIP(LEVEL_TRIP),
-    .CURRENT_WEAK(CURRENT_WEAK), .CURRENT_STARVE(CURRENT_STARVE), .BODY_GAIN(BODY_GAIN),
-    .SURFACE(SURFACE), .COMPARATOR_NS(COMPARATOR_NS), .TEMP_C(TEMP_C)
-  ) long_vtc_ref (
-    .vtc_reset(long_vtc_reset), .body(long_body_ref), .done(long_ref_done), .ramp(long_ramp_ref)
-  );
-
-  hulwake_logic #(.FRAME_CLOCKS(LONG_FRAME)) long_dut (
-    .clk       (clk),
-    .rst_n     (long_rst_n),
-    .test_mode (1'b0),
-    .sig_done  (long_sig_done),
-    .ref_done  (long_ref_done),
-    .threshold (long_threshold),
-    .vtc_reset (long_vtc_reset),
-    .test_sel  (long_test_sel),
-    .count     (long_count),
-    .wake      (long_wake),
-    .valid     (long_valid)
-  );
-
-  // REFERENCE
+  // CHANNEL LAW
 
   function automatic real thermal_voltage();
     return 8.617333e-5 * (TEMP_C + 273.15);
   endfunction
 
-  // Delay from the release to done for a p-well bias, by the channel's law
-  function automatic real delay_of(input real body, input real capacitance);
+  // Delay from the release to done for a p-well bias
+  function automatic real delay_of(input real body);
     real bias;
     real lowered;
     real current;
@@ -218,59 +192,85 @@ module logic_tb;
     bias    = (body < SURFACE - 0.05) ? body : SURFACE - 0.05;
     lowered = BODY_GAIN * ($sqrt(SURFACE) - $sqrt(SURFACE - bias));
     current = CURRENT_WEAK + CURRENT_STARVE * $exp(lowered / thermal_voltage());
-    return (LEVEL_START - LEVEL_TRIP) * capacitance / current * 1.0e9 + COMPARATOR_NS;
+    return (LEVEL_START - LEVEL_TRIP) * CAPACITANCE / current * 1.0e9 + COMPARATOR_NS;
   endfunction
 
   // P-well bias that gives a delay, the inverse of delay_of
-  function automatic real body_for(input real delay_ns, input real capacitance);
+  function automatic real body_for(input real delay_ns);
     real current;
     real lowered;
     real root;
 
-    current = (LEVEL_START - LEVEL_TRIP) * capacitance / ((delay_ns - COMPARATOR_NS) * 1.0e-9);
+    current = (LEVEL_START - LEVEL_TRIP) * CAPACITANCE / ((delay_ns - COMPARATOR_NS) * 1.0e-9);
     lowered = thermal_voltage() * $ln((current - CURRENT_WEAK) / CURRENT_STARVE);
     root    = $sqrt(SURFACE) - lowered / BODY_GAIN;
     return SURFACE - root * root;
   endfunction
 
-  // Frame clock at which the counter first sees a line's edge. The edge is
-  // sampled on the next clock, passes two synchroniser flops and sets the
-  // seen flag, so it acts four clocks after the clock it fell in.
-  function automatic int edge_clock(input real delay_ns, input int frame_clocks);
-    if (delay_ns >= (frame_clocks - RESET_CLOCKS) * CLOCK_NS)
-      return NEVER;
-    return RESET_CLOCKS - 1 + int'($floor(delay_ns / CLOCK_NS)) + 4;
+  // REFERENCE
+
+  // Time of half-clock sample i after the release, which is the rising edge
+  // that starts clock 8. Sample pair m is the falling edge of clock 9 + m and
+  // the rising edge that starts clock 10 + m. The counter reads the pair
+  // through its synchronisers at the end of clock 11 + m, up to clock 318.
+  function automatic real sample_ns(input int index, input real high_share);
+    return (index / 2 + 1 + ((index % 2 == 0) ? high_share : 1.0)) * CLOCK_NS;
   endfunction
 
-  // A line arms only on a low sample taken two clocks or more after the
-  // release, so a stuck line or one that rises within two clocks arms nothing.
-  function automatic bit arms(input real delay_ns, input bit stuck);
-    return !stuck && delay_ns > 2.0 * CLOCK_NS;
+  // A done line is high before clear_ns (held from the last frame) and after
+  // rise_ns. It arms at its first low sample and fires at the first high
+  // sample after that. SAMPLES stands for never.
+  function automatic bit line_high(input real time_ns, input real rise_ns, input real clear_ns);
+    return time_ns < clear_ns || time_ns > rise_ns;
   endfunction
 
-  // Counting runs on frame clocks 9 to frame_clocks - 2, up while only the
-  // signal edge has been seen and down while only the reference edge has.
-  function automatic int reference_count(input real sig_delay_ns, input real ref_delay_ns,
-                                         input bit sig_high, input bit ref_high,
-                                         input int frame_clocks);
-    int first;
-    int second;
-    int steps;
+  function automatic int arm_sample(input real rise_ns, input real clear_ns, input real high_share);
+    for (int index = 0; index < SAMPLES; index++)
+      if (!line_high(sample_ns(index, high_share), rise_ns, clear_ns))
+        return index;
+    return SAMPLES;
+  endfunction
 
-    if (!arms(sig_delay_ns, sig_high) || !arms(ref_delay_ns, ref_high))
+  function automatic int fire_sample(input real rise_ns, input real clear_ns, input real high_share);
+    for (int index = arm_sample(rise_ns, clear_ns, high_share) + 1; index < SAMPLES; index++)
+      if (line_high(sample_ns(index, high_share), rise_ns, clear_ns))
+        return index;
+    return SAMPLES;
+  endfunction
+
+  // Each sample after both lines have armed adds one while only the signal
+  // line has fired and takes one off while only the reference has. The
+  // count moves one way in a frame, so clipping the total at 0 and 511 is
+  // the same as saturating at every clock.
+  function automatic int reference_count(input real sig_rise_ns, input real sig_clear_ns,
+                                         input real ref_rise_ns, input real ref_clear_ns,
+                                         input real high_share);
+    int sig_fired;
+    int ref_fired;
+    int start;
+    int total;
+
+    sig_fired = fire_sample(sig_rise_ns, sig_clear_ns, high_share);
+    ref_fired = fire_sample(ref_rise_ns, ref_clear_ns, high_share);
+    if (sig_fired >= SAMPLES || ref_fired >= SAMPLES)
       return PRESET;
-    first  = edge_clock(sig_delay_ns, frame_clocks);
-    second = edge_clock(ref_delay_ns, frame_clocks);
-    if (first > frame_clocks - 1)
-      first = frame_clocks - 1;
-    if (second > frame_clocks - 1)
-      second = frame_clocks - 1;
-    steps = second - first;
-    if (PRESET + steps > 511)
-      return 511;
-    if (PRESET + steps < 0)
-      return 0;
-    return PRESET + steps;
+    start = arm_sample(sig_rise_ns, sig_clear_ns, high_share);
+    if (arm_sample(ref_rise_ns, ref_clear_ns, high_share) > start)
+      start = arm_sample(ref_rise_ns, ref_clear_ns, high_share);
+    total = PRESET;
+    if (ref_fired > sig_fired)
+      total += ref_fired - ((sig_fired > start) ? sig_fired : start);
+    else
+      total -= sig_fired - ((ref_fired > start) ? ref_fired : start);
+    return (total < 0) ? 0 : (total > 511) ? 511 : total;
+  endfunction
+
+  function automatic bit near_sample(input real time_ns, input real high_share);
+    for (int index = 0; index < SAMPLES; index++)
+      if (time_ns > sample_ns(index, high_share) - GUARD_NS
+          && time_ns < sample_ns(index, high_share) + GUARD_NS)
+        return 1'b1;
+    return 1'b0;
   endfunction
 
   // FRAME MONITOR
@@ -291,14 +291,20 @@ module logic_tb;
   int         frame_case  = 0;
   int         expected_count;
   bit         expected_wake;
-  bit         late_frame;
   real        release_time;
-  real        expected_sig_ns;
-  real        expected_ref_ns;
+  real        release_duty;
+  real        sig_rise_ns;
+  real        ref_rise_ns;
+  real        sig_clear_ns;
+  real        ref_clear_ns;
+  real        sig_law_ns;
+  real        ref_law_ns;
   logic       last_reset  = 1'b1;
   logic       last_sel    = 1'b0;
   logic       last_wake   = 1'b0;
   logic [8:0] last_count  = '0;
+
+  always @(negedge vtc_reset) release_time = $realtime;
 
   always @(negedge clk) begin
     if (monitoring) begin
@@ -322,8 +328,9 @@ module logic_tb;
           end else begin
             check(valid === 1'b1, "no valid at a frame end", frame_case);
             check(count === expected_count,
-                  $sformatf("count %0d, reference %0d (delays %0.1f and %0.1f ns)",
-                            count, expected_count, expected_sig_ns, expected_ref_ns), frame_case);
+                  $sformatf("count %0d, reference %0d (edges %0.3f and %0.3f ns, duty %0.2f)",
+                            count, expected_count, sig_rise_ns, ref_rise_ns, release_duty),
+                  frame_case);
             check(wake === expected_wake,
                   $sformatf("wake %b with count %0d and threshold %0d", wake, count, threshold),
                   frame_case);
@@ -341,18 +348,27 @@ module logic_tb;
               $sformatf("count %0d wake %b moved inside a frame", count, wake));
       end
 
+      // A stuck-low line never rises, and a stuck-high line is high before
+      // a clear that never comes.
       if (vtc_reset === 1'b0 && last_reset === 1'b1) begin
         check(!framed || phase == RESET_CLOCKS, $sformatf("vtc_reset high for %0d clocks", phase));
-        release_time    = $realtime - CLOCK_NS / 2.0;
-        expected_sig_ns = delay_of(body_sig, CAPACITANCE);
-        expected_ref_ns = delay_of(body_ref, CAPACITANCE);
-        expected_count  = reference_count(expected_sig_ns, expected_ref_ns, sig_stuck, ref_stuck,
-                                          FRAME_CLOCKS);
-        expected_wake   = expected_count >= threshold;
-        frame_case      = current_case;
-        converted       = 1'b1;
-        if (late_frame)
-          check(sig_done === 1'b1 && ref_done === 1'b1, "done lines low at a late-clear release");
+        release_duty = duty;
+        sig_law_ns   = delay_of(body_sig);
+        ref_law_ns   = delay_of(body_ref);
+        sig_rise_ns  = sig_stuck_low ? NEVER_NS : sig_law_ns;
+        ref_rise_ns  = ref_stuck_low ? NEVER_NS : ref_law_ns;
+        sig_clear_ns = sig_stuck_low ? -NEVER_NS : sig_stuck_high ? NEVER_NS
+                     : sig_late ? sig_late_until - release_time : -NEVER_NS;
+        ref_clear_ns = ref_stuck_low ? -NEVER_NS : ref_stuck_high ? NEVER_NS
+                     : ref_late ? ref_late_until - release_time : -NEVER_NS;
+        check(!near_sample(sig_rise_ns, duty) && !near_sample(ref_rise_ns, duty)
+              && !near_sample(sig_clear_ns, duty) && !near_sample(ref_clear_ns, duty),
+              $sformatf("a done edge within %0.2f ns of a clock edge (%0.3f and %0.3f ns)",
+                        GUARD_NS, sig_rise_ns, ref_rise_ns));
+        expected_count = reference_count(sig_rise_ns, sig_clear_ns, ref_rise_ns, ref_clear_ns, duty);
+        expected_wake  = expected_count >= threshold;
+        frame_case     = current_case;
+        converted      = 1'b1;
       end
     end
 
@@ -362,23 +378,21 @@ module logic_tb;
     last_count = count;
   end
 
-  always @(posedge vtc_reset) late_frame = late_clear && channel_sig_done && channel_ref_done;
-
   // The channels themselves are held to the law the reference uses, so a
   // count failure always points at the logic.
   always @(posedge channel_sig_done)
     if (monitoring && converted && vtc_reset === 1'b0)
-      check($realtime - release_time > expected_sig_ns - 0.01
-            && $realtime - release_time < expected_sig_ns + 0.01,
+      check($realtime - release_time > sig_law_ns - 0.01
+            && $realtime - release_time < sig_law_ns + 0.01,
             $sformatf("signal channel delay %0.3f ns, law %0.3f ns",
-                      $realtime - release_time, expected_sig_ns));
+                      $realtime - release_time, sig_law_ns));
 
   always @(posedge channel_ref_done)
     if (monitoring && converted && vtc_reset === 1'b0)
-      check($realtime - release_time > expected_ref_ns - 0.01
-            && $realtime - release_time < expected_ref_ns + 0.01,
+      check($realtime - release_time > ref_law_ns - 0.01
+            && $realtime - release_time < ref_law_ns + 0.01,
             $sformatf("reference channel delay %0.3f ns, law %0.3f ns",
-                      $realtime - release_time, expected_ref_ns));
+                      $realtime - release_time, ref_law_ns));
 
   // STIMULUS TASKS
 
@@ -388,13 +402,14 @@ module logic_tb;
     @(posedge vtc_reset);
     @(negedge clk);
     #1;
+    duty = next_duty;
   endtask
 
-  // Delays are given in clocks from the release.
+  // Delays are given in clocks from the release, and a negative one never fires.
   task automatic convert(input real sig_clocks, input real ref_clocks, input int level);
     frame_start();
-    field_sig = (sig_clocks < 0.0) ? BODY_NONE : body_for(sig_clocks * CLOCK_NS, CAPACITANCE);
-    field_ref = (ref_clocks < 0.0) ? BODY_NONE : body_for(ref_clocks * CLOCK_NS, CAPACITANCE);
+    field_sig = (sig_clocks < 0.0) ? BODY_NONE : body_for(sig_clocks * CLOCK_NS);
+    field_ref = (ref_clocks < 0.0) ? BODY_NONE : body_for(ref_clocks * CLOCK_NS);
     threshold = level;
   endtask
 
@@ -403,6 +418,37 @@ module logic_tb;
     field_sig = sig_body;
     field_ref = ref_body;
     threshold = level;
+  endtask
+
+  // Each edge lands offset_ns from half-clock sample index, and the frame
+  // must read the intended count. A negative index never fires.
+  task automatic convert_near(input int sig_index, input real sig_offset_ns,
+                              input int ref_index, input real ref_offset_ns,
+                              input int level, input int intended);
+    real sig_ns;
+    real ref_ns;
+    int  reference;
+
+    frame_start();
+    sig_ns    = (sig_index < 0) ? delay_of(BODY_NONE) : sample_ns(sig_index, duty) + sig_offset_ns;
+    ref_ns    = (ref_index < 0) ? delay_of(BODY_NONE) : sample_ns(ref_index, duty) + ref_offset_ns;
+    field_sig = (sig_index < 0) ? BODY_NONE : body_for(sig_ns);
+    field_ref = (ref_index < 0) ? BODY_NONE : body_for(ref_ns);
+    threshold = level;
+    reference = reference_count(sig_ns, -NEVER_NS, ref_ns, -NEVER_NS, duty);
+    check(reference == intended,
+          $sformatf("edges at samples %0d%+0.1f ns and %0d%+0.1f ns read %0d, intended %0d",
+                    sig_index, sig_offset_ns, ref_index, ref_offset_ns, reference, intended));
+  endtask
+
+  // The line stays stuck from this precharge on.
+  task automatic convert_stuck(input real sig_clocks, input real ref_clocks, input bit sig_high,
+                               input bit sig_low, input bit ref_high, input bit ref_low);
+    convert(sig_clocks, ref_clocks, THRESHOLD);
+    sig_stuck_high = sig_high;
+    sig_stuck_low  = sig_low;
+    ref_stuck_high = ref_high;
+    ref_stuck_low  = ref_low;
   endtask
 
   task automatic wait_published();
@@ -448,32 +494,6 @@ module logic_tb;
                     test_sel, target, frame_ends - ends_before));
   endtask
 
-  task automatic long_convert(input real sig_clocks, input real ref_clocks, input int level);
-    real sig_ns;
-    real ref_ns;
-    int  expected;
-
-    @(posedge long_vtc_reset);
-    @(negedge clk);
-    #1;
-    long_body_sig  = (sig_clocks < 0.0) ? BODY_NONE : body_for(sig_clocks * CLOCK_NS, LONG_CAPACITANCE);
-    long_body_ref  = (ref_clocks < 0.0) ? BODY_NONE : body_for(ref_clocks * CLOCK_NS, LONG_CAPACITANCE);
-    long_threshold = level;
-    sig_ns         = delay_of(long_body_sig, LONG_CAPACITANCE);
-    ref_ns         = delay_of(long_body_ref, LONG_CAPACITANCE);
-    expected       = reference_count(sig_ns, ref_ns, 1'b0, 1'b0, LONG_FRAME);
-
-    @(posedge long_vtc_reset);
-    @(negedge clk);
-    check(long_valid === 1'b1, "no valid from the long-frame copy", long_case);
-    check(long_count === expected,
-          $sformatf("long-frame count %0d, reference %0d (delays %0.1f and %0.1f ns)",
-                    long_count, expected, sig_ns, ref_ns), long_case);
-    check(long_wake === (expected >= level),
-          $sformatf("long-frame wake %b, threshold %0d", long_wake, level), long_case);
-    case_results[long_case]++;
-  endtask
-
   task automatic finish_bench();
     for (int index = 0; index < case_names.size(); index++) begin
       if (case_results[index] < case_minimum[index]) begin
@@ -481,7 +501,7 @@ module logic_tb;
         $display("FAIL: %s judged %0d frame results, at least %0d expected",
                  case_names[index], case_results[index], case_minimum[index]);
       end
-      $display("case %-26s %5d frame results %8d checks",
+      $display("case %-36s %5d frame results %8d checks",
                case_names[index], case_results[index], case_checks[index]);
     end
     $display("frames = %0d", frame_ends);
@@ -499,138 +519,208 @@ module logic_tb;
 
   // SEQUENCE
 
-  int levels[5] = '{48, 33, 32, 100, 300};
-  int stops[3]  = '{150, 5, 318};
+  real duties[3]  = '{0.5, 0.45, 0.55};
+  real offsets[4] = '{-0.9, -0.2, 0.2, 0.9};
+  int  levels[6]  = '{THRESHOLD, PRESET, 0, 1, 200, 511};
+  int  stops[3]   = '{150, 5, 318};
+  // signal high, signal low, reference high, reference low
+  logic [3:0] stuck[8] = '{4'b1000, 4'b0100, 4'b0010, 4'b0001, 4'b1010, 4'b0101, 4'b1001, 4'b0110};
 
   initial begin
-    begin_case("saturation at 511", 7);
-    long_case = current_case;
     begin_case("power-on reset", 0);
     repeat (5) @(posedge clk);
     check(vtc_reset === 1'b1 && test_sel === 1'b0 && count === 9'd0 && wake === 1'b0
           && valid === 1'b0, "outputs not at their reset values");
     #13 rst_n = 1'b1;
-    long_rst_n = 1'b1;
     monitoring = 1'b1;
 
-    fork
-      begin
-        // NO FIELD
-        begin_case("no field", 18);
-        for (int step = 0; step < 6; step++)
-          convert_bodies(0.05 * step, 0.05 * step, 48);
-        for (int step = 0; step < 12; step++)
-          convert(40.3 + 19.05 * step, 39.5 + 19.2 * step, 48);
-        frame_start();
-        check(count >= PRESET - 1 && count <= PRESET + 1, $sformatf("no-field count %0d", count));
+    // NO FIELD
+    begin_case("no field", 54);
+    foreach (duties[run]) begin
+      next_duty = duties[run];
+      for (int step = 0; step < 6; step++)
+        convert_bodies(0.05 * step, 0.05 * step, THRESHOLD);
+      for (int step = 0; step < 12; step++)
+        convert(40.3 + 19.01 * step, 39.62 + 19.16 * step, THRESHOLD);
+    end
+    frame_start();
+    check(count >= PRESET - 2 && count <= PRESET + 2 && wake === 1'b0,
+          $sformatf("no-field count %0d wake %b", count, wake));
 
-        // THRESHOLD EDGES
-        // Each threshold meets counts one under, equal and one over.
-        begin_case("threshold edges", 22);
-        foreach (levels[index])
-          for (int offset = -1; offset <= 1; offset++)
-            convert(12.5, 12.5 + levels[index] + offset - PRESET, levels[index]);
+    // EDGES BESIDE CLOCK EDGES
+    // Samples 200 and 300 are falling edges, 201 and 301 rising edges. The
+    // partner edge sits inside a half clock, 7 ns before its sample.
+    begin_case("edges beside clock edges", 48);
+    foreach (duties[run]) begin
+      next_duty = duties[run];
+      foreach (offsets[which])
+        for (int index = 200; index <= 201; index++) begin
+          convert_near(index, offsets[which], 301, -7.0, THRESHOLD,
+                       PRESET + 301 - index - (offsets[which] > 0.0));
+          convert_near(100, -7.0, index, offsets[which], THRESHOLD,
+                       PRESET + index + (offsets[which] > 0.0) - 100);
+        end
+    end
+
+    // THRESHOLD EDGES
+    // Each threshold meets counts one under, equal and one over.
+    begin_case("threshold edges", 48);
+    foreach (duties[run]) begin
+      next_duty = duties[run];
+      foreach (levels[which])
         for (int offset = -1; offset <= 1; offset++)
-          convert(60.5 + PRESET - 31 - offset, 60.5, 31);
-        convert(100.5, 40.5, 0);
-        convert(100.5, 40.5, 1);
-        convert(-1.0, -1.0, 32);
-        convert(-1.0, -1.0, 33);
+          if (levels[which] + offset >= 0 && levels[which] + offset <= 511) begin
+            if (levels[which] + offset >= PRESET)
+              convert_near(40, -3.0, 40 + levels[which] + offset - PRESET, -3.0, levels[which],
+                           levels[which] + offset);
+            else
+              convert_near(41 + PRESET - levels[which] - offset, -3.0, 41, -3.0, levels[which],
+                           levels[which] + offset);
+          end
+    end
 
-        // LOWER SATURATION
-        begin_case("saturation at 0", 6);
-        convert(60.5, 29.5, 48);
-        convert(60.5, 28.5, 48);
-        convert(60.5, 27.5, 48);
-        convert(200.5, 3.5, 48);
-        convert(-1.0, 20.5, 48);
-        convert(20.5, 300.5, 48);
+    // UPPER SATURATION
+    // A signal edge seen on a falling-edge sample steps 64, 66 .. 510 and
+    // then holds at 511 on the +2 step; one seen on a rising-edge sample
+    // steps 65, 67 .. 509, 511 and holds on the next +2.
+    begin_case("saturation at 511", 36);
+    foreach (duties[run]) begin
+      next_duty = duties[run];
+      convert_near(20, -3.0, 20 + 446, -3.0, 511, 510);
+      convert_near(20, -3.0, 20 + 447, -3.0, 511, 511);
+      convert_near(20, -3.0, 20 + 448, -3.0, 511, 511);
+      convert_near(20, -3.0, 20 + 449, -3.0, 511, 511);
+      convert_near(20, -3.0, 600, -3.0, 511, 511);
+      convert_near(21, -3.0, 21 + 446, -3.0, 511, 510);
+      convert_near(21, -3.0, 21 + 447, -3.0, 511, 511);
+      convert_near(21, -3.0, 21 + 448, -3.0, 511, 511);
+      convert_near(21, -3.0, 21 + 449, -3.0, 511, 511);
+      convert_near(21, -3.0, 21 + 460, -3.0, 511, 511);
+      convert_near(21, -3.0, SAMPLES - 1, -0.2, 511, 511);
+      convert_near(1, -3.0, 500, -3.0, 510, 511);
+    end
 
-        // MISSING EDGES
-        begin_case("missing done edge", 11);
-        convert(-1.0, 150.5, 48);
-        convert(-1.0, 290.5, 48);
-        convert(150.5, -1.0, 48);
-        convert(270.5, -1.0, 48);
-        convert(-1.0, -1.0, 48);
-        convert(1.5, 40.5, 48);     // an edge inside two clocks of the release arms nothing
-        convert(40.5, 1.5, 48);
-        convert(300.5, -1.0, 48);
-        convert(311.5, -1.0, 48);   // inside the window, seen after counting stops
-        convert(311.5, 311.5, 48);
-        convert(100.5, 100.5, 48);
+    // LOWER SATURATION
+    // A reference edge seen on a rising-edge sample steps 63, 61 .. 1 and
+    // then holds at 0 on the -2 step; one seen on a falling-edge sample
+    // steps 62, 60 .. 0 and holds.
+    begin_case("saturation at 0", 30);
+    foreach (duties[run]) begin
+      next_duty = duties[run];
+      convert_near(21 + 63, -3.0, 21, -3.0, 1, 1);
+      convert_near(21 + 64, -3.0, 21, -3.0, 1, 0);
+      convert_near(21 + 65, -3.0, 21, -3.0, 1, 0);
+      convert_near(21 + 66, -3.0, 21, -3.0, 1, 0);
+      convert_near(21 + 300, -3.0, 21, -3.0, 1, 0);
+      convert_near(20 + 63, -3.0, 20, -3.0, 1, 1);
+      convert_near(20 + 64, -3.0, 20, -3.0, 0, 0);
+      convert_near(20 + 65, -3.0, 20, -3.0, 1, 0);
+      convert_near(SAMPLES - 1, -0.2, 1, -3.0, 1, 0);
+      convert_near(-1, 0.0, 20, -3.0, 1, PRESET);
+    end
 
-        // LATE CLEAR
-        // The flag is read at each precharge, so the first frame after it is
-        // set still clears on time.
-        begin_case("done cleared 0.6 us late", 7);
-        late_clear = 1'b1;
-        convert(100.5, 150.5, 48);
-        convert(150.5, 100.5, 48);
-        convert(60.5, 76.5, 48);
-        convert(60.5, 75.5, 48);
-        convert(2.5, 40.5, 48);
-        convert(250.5, 20.5, 48);
-        late_clear = 1'b0;
-        convert(100.5, 150.5, 48);
+    // FRAME START AND END
+    // An edge before the first sample arms nothing, and one after the last
+    // leaves its channel unfired, so the frame publishes the preset.
+    begin_case("first and last samples", 45);
+    foreach (duties[run]) begin
+      next_duty = duties[run];
+      convert_near(0, -0.2, 40, -3.0, THRESHOLD, PRESET);
+      convert_near(0, 0.2, 40, -3.0, THRESHOLD, PRESET + 39);
+      convert_near(40, -3.0, 0, -0.9, THRESHOLD, PRESET);
+      convert_near(40, -3.0, 0, 0.9, THRESHOLD, PRESET - 39);
+      convert_near(1, 0.2, 2, 0.2, THRESHOLD, PRESET + 1);
+      convert_near(580, -3.0, SAMPLES - 1, -0.2, THRESHOLD, PRESET + 35);
+      convert_near(580, -3.0, SAMPLES - 1, 0.2, THRESHOLD, PRESET);
+      convert_near(SAMPLES - 1, -0.9, 580, -3.0, THRESHOLD, PRESET - 35);
+      convert_near(SAMPLES - 1, 0.9, 580, -3.0, THRESHOLD, PRESET);
+      convert_near(SAMPLES - 1, -0.2, SAMPLES - 1, -0.9, THRESHOLD, PRESET);
+      convert_near(-1, 0.0, 150, -3.0, THRESHOLD, PRESET);
+      convert_near(150, -3.0, -1, 0.0, THRESHOLD, PRESET);
+      convert_near(-1, 0.0, -1, 0.0, 0, PRESET);
+      convert_near(30, -3.0, -1, 0.0, PRESET, PRESET);
+      convert_near(30, -3.0, -1, 0.0, PRESET + 1, PRESET);
+    end
 
-        // STUCK HIGH
-        begin_case("done stuck high", 10);
-        convert(100.5, 150.5, 48);
-        sig_stuck = 1'b1;
-        convert(100.5, 150.5, 0);
-        convert(100.5, 150.5, 33);
-        convert(150.5, 100.5, 48);
-        sig_stuck = 1'b0;
-        ref_stuck = 1'b1;
-        convert(100.5, 150.5, 32);
-        convert(150.5, 100.5, 48);
-        sig_stuck = 1'b1;
-        convert(-1.0, -1.0, 48);
-        sig_stuck = 1'b0;
-        ref_stuck = 1'b0;
-        convert(100.5, 150.5, 48);
-        convert(150.5, 100.5, 48);
-        frame_start();
-      end
-      begin
-        // UPPER SATURATION
-        long_convert(20.5, 60.5, 511);
-        long_convert(20.5, 497.5, 511);
-        long_convert(20.5, 498.5, 511);
-        long_convert(20.5, 499.5, 511);
-        long_convert(10.5, 576.5, 511);
-        long_convert(10.5, -1.0, 510);
-        long_convert(600.5, 10.5, 0);
-        long_rst_n = 1'b0;
-      end
-    join
+    // LATE CLEAR
+    // The flag is read at each precharge, so the first frame after it is
+    // set still clears on time.
+    begin_case("done cleared 0.6 us late", 21);
+    foreach (duties[run]) begin
+      next_duty  = duties[run];
+      late_clear = 1'b1;
+      convert(100.25, 150.25, THRESHOLD);
+      convert(150.25, 100.25, THRESHOLD);
+      convert(60.25, 76.25, THRESHOLD);
+      convert(60.25, 75.75, THRESHOLD);
+      convert(1.3, 40.25, THRESHOLD);  // rises while still held, so it never arms
+      convert(250.25, 20.25, THRESHOLD);
+      late_clear = 1'b0;
+      convert(100.25, 150.25, THRESHOLD);
+    end
+
+    // DONE CLEARED INSIDE THE CONVERSION
+    // One line is held 3 us past the release, after the other has fired.
+    // Counting waits for it to arm, and a line whose own edge comes while it
+    // is still held never arms.
+    begin_case("done cleared inside the conversion", 15);
+    foreach (duties[run]) begin
+      next_duty   = duties[run];
+      late_clear  = 1'b1;
+      ref_hold_ns = 3520.0;
+      convert(16.25, 80.25, THRESHOLD);
+      convert(16.25, 40.25, THRESHOLD);
+      convert(16.25, 50.25, THRESHOLD);
+      ref_hold_ns = LATE_CLEAR_NS;
+      sig_hold_ns = 3520.0;
+      convert(64.25, 16.25, THRESHOLD);
+      sig_hold_ns = LATE_CLEAR_NS;
+      late_clear  = 1'b0;
+      convert(64.25, 16.25, THRESHOLD);
+    end
+
+    // STUCK DONE LINES
+    // Every pattern of a line stuck high or low, with no field and with a
+    // field that would read far over the threshold, publishes the preset.
+    begin_case("done stuck high or low", 35);
+    next_duty = 0.5;
+    convert(50.25, 150.25, THRESHOLD);
+    foreach (stuck[pattern]) begin
+      convert_stuck(-1.0, -1.0, stuck[pattern][3], stuck[pattern][2], stuck[pattern][1],
+                    stuck[pattern][0]);
+      convert(delay_of(BODY_COMMON) / CLOCK_NS, delay_of(BODY_COMMON) / CLOCK_NS, THRESHOLD);
+      convert(50.25, 150.25, THRESHOLD);
+      convert(150.25, 50.25, THRESHOLD);
+    end
+    convert_stuck(50.25, 150.25, 1'b0, 1'b0, 1'b0, 1'b0);
+    convert(150.25, 50.25, THRESHOLD);
+    frame_start();
 
     // LEAVING TEST MODE WITH WAKE SET
     // 250 mV on the signal p-well against the reference at vssa reads near
-    // 214, far over the threshold, and the field reads 40 or 60.
+    // 426, far over the threshold, and the field reads 80 or 120.
     begin_case("test mode exit", 22);
     test_level = 0.25;
-    convert(50.5, 58.5, 48);
+    convert(50.25, 58.25, THRESHOLD);
     test_mode = 1'b1;
-    repeat (4) convert(50.5, 58.5, 48);
+    repeat (4) convert(50.25, 58.25, THRESHOLD);
     wait_published();
-    check(test_sel === 1'b1 && wake === 1'b1 && count > 200,
+    check(test_sel === 1'b1 && wake === 1'b1 && count > 400,
           $sformatf("test mode read count %0d wake %b", count, wake));
     toggle_at(40, 1'b0);
     check(wake === 1'b0, "wake still set after leaving test mode");
-    repeat (3) convert(50.5, 58.5, 48);
-    check(count === 9'd40 && wake === 1'b0, $sformatf("normal count %0d wake %b", count, wake));
+    repeat (3) convert(50.25, 58.25, THRESHOLD);
+    check(count === 9'd80 && wake === 1'b0, $sformatf("normal count %0d wake %b", count, wake));
     toggle_at(200, 1'b1);
-    repeat (3) convert(50.5, 78.5, 48);
+    repeat (3) convert(50.25, 78.25, THRESHOLD);
     toggle_at(319, 1'b0);
-    repeat (3) convert(50.5, 78.5, 48);
-    check(count === 9'd60 && wake === 1'b1, $sformatf("normal count %0d wake %b", count, wake));
+    repeat (3) convert(50.25, 78.25, THRESHOLD);
+    check(count === 9'd120 && wake === 1'b1, $sformatf("normal count %0d wake %b", count, wake));
 
     // RESET IN MID-FRAME
     begin_case("mid-frame reset", 15);
     foreach (stops[index]) begin
-      repeat (2) convert(50.5, 78.5, 48);
+      repeat (2) convert(50.25, 78.25, THRESHOLD);
       wait_phase(stops[index]);
       #17;
       monitoring = 1'b0;
@@ -654,15 +744,16 @@ module logic_tb;
       last_wake  = wake;
       last_sel   = test_sel;
       monitoring = 1'b1;
-      repeat (2) convert(50.5, 78.5, 48);
+      repeat (2) convert(50.25, 78.25, THRESHOLD);
       frame_start();
-      check(count === 9'd60 && wake === 1'b1, $sformatf("count %0d wake %b after the reset", count, wake));
+      check(count === 9'd120 && wake === 1'b1,
+            $sformatf("count %0d wake %b after the reset", count, wake));
     end
 
     // TEST MODE MOVED AT EVERY CLOCK
     begin_case("test_mode at every clock", 8 * FRAME_CLOCKS);
-    field_sig  = body_for(50.5 * CLOCK_NS, CAPACITANCE);
-    field_ref  = body_for(58.5 * CLOCK_NS, CAPACITANCE);
+    field_sig  = body_for(50.25 * CLOCK_NS);
+    field_ref  = body_for(58.25 * CLOCK_NS);
     test_level = 0.25;
     for (int target = 0; target < FRAME_CLOCKS; target++) begin
       toggle_at(target, 1'b1);

@@ -5,8 +5,13 @@ module mode_change_tb;
   localparam real CLOCK_NS      = 62.5;
   localparam int  FRAME_CLOCKS  = 320;
   localparam int  RESET_CLOCKS  = 8;
-  localparam int  LONG_FRAME    = 1024;
-  localparam int  PRESET        = 32;
+  localparam int  ARM_CLOCK     = RESET_CLOCKS + 3;                    // first clock that counts samples
+  localparam int  SAMPLES       = 2 * (FRAME_CLOCKS - 1 - ARM_CLOCK);  // half-clock samples a frame can use
+  localparam int  PRESET        = 64;
+  localparam int  THRESHOLD     = 96;
+  localparam real NEVER_NS      = 1.0e9;
+  localparam real GUARD_NS      = 0.05;  // closest a done edge may come to a clock edge and still be judged
+  localparam real LATE_CLEAR_NS = 600.0;
   localparam int  MIN_CHECKS    = 100000;
   localparam int  WATCHDOG_NS   = 250_000_000;
 
@@ -18,17 +23,26 @@ module mode_change_tb;
   logic       clk       = 1'b0;
   logic       rst_n     = 1'b0;
   logic       test_mode = 1'b0;
-  logic [8:0] threshold = 9'd16;
+  logic [8:0] threshold = THRESHOLD;
+  real        duty      = 0.5;  // high share of the period
+  real        next_duty = 0.5;
 
-  always #(CLOCK_NS / 2) clk = ~clk;
+  // Each phase's length is fixed when it starts, so a duty change made while
+  // the clock is low keeps every rising edge on the 62.5 ns grid.
+  always begin
+    #(CLOCK_NS * (1.0 - duty)) clk = 1'b1;
+    #(CLOCK_NS * duty) clk = 1'b0;
+  end
 
   // DESIGN UNDER TEST
 
-  int         sig_delay_ps = -1;
-  int         ref_delay_ps = -1;
-  bit         late_clear   = 1'b0;
-  bit         sig_stuck    = 1'b0;
-  bit         ref_stuck    = 1'b0;
+  int         sig_delay_ps   = -1;
+  int         ref_delay_ps   = -1;
+  bit         late_clear     = 1'b0;
+  bit         sig_stuck_high = 1'b0;
+  bit         sig_stuck_low  = 1'b0;
+  bit         ref_stuck_high = 1'b0;
+  bit         ref_stuck_low  = 1'b0;
   logic       sig_done;
   logic       ref_done;
   logic       vtc_reset;
@@ -52,53 +66,16 @@ module mode_change_tb;
   );
 
   vtc_model vtc (
-    .vtc_reset    (vtc_reset),
-    .sig_delay_ps (sig_delay_ps),
-    .ref_delay_ps (ref_delay_ps),
-    .late_clear   (late_clear),
-    .sig_stuck    (sig_stuck),
-    .ref_stuck    (ref_stuck),
-    .sig_done     (sig_done),
-    .ref_done     (ref_done)
-  );
-
-  // LONG-FRAME COPY
-
-  // The 320-clock frame can never carry the counter up to 511, so a copy
-  // with a longer frame is used to show the upper saturation.
-  int         long_sig_ps = -1;
-  int         long_ref_ps = -1;
-  logic       long_sig_done;
-  logic       long_ref_done;
-  logic       long_vtc_reset;
-  logic       long_test_sel;
-  logic       long_wake;
-  logic       long_valid;
-  logic [8:0] long_count;
-
-  hulwake_logic #(.FRAME_CLOCKS(LONG_FRAME)) long_dut (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .test_mode (1'b0),
-    .sig_done  (long_sig_done),
-    .ref_done  (long_ref_done),
-    .threshold (threshold),
-    .vtc_reset (long_vtc_reset),
-    .test_sel  (long_test_sel),
-    .count     (long_count),
-    .wake      (long_wake),
-    .valid     (long_valid)
-  );
-
-  vtc_model long_vtc (
-    .vtc_reset    (long_vtc_reset),
-    .sig_delay_ps (long_sig_ps),
-    .ref_delay_ps (long_ref_ps),
-    .late_clear   (1'b0),
-    .sig_stuck    (1'b0),
-    .ref_stuck    (1'b0),
-    .sig_done     (long_sig_done),
-    .ref_done     (long_ref_done)
+    .vtc_reset      (vtc_reset),
+    .sig_delay_ps   (sig_delay_ps),
+    .ref_delay_ps   (ref_delay_ps),
+    .late_clear     (late_clear),
+    .sig_stuck_high (sig_stuck_high),
+    .sig_stuck_low  (sig_stuck_low),
+    .ref_stuck_high (ref_stuck_high),
+    .ref_stuck_low  (ref_stuck_low),
+    .sig_done       (sig_done),
+    .ref_done       (ref_done)
   );
 
   // CHECKS
@@ -111,26 +88,6 @@ module mode_change_tb;
         $display("FAIL at %0.1f ns: %s", $realtime, what);
     end
   endtask
-
-  function automatic int clamp_count(input real value);
-    if (value < 0.0)
-      return 0;
-    if (value > 511.0)
-      return 511;
-    return int'(value);
-  endfunction
-
-  // A count may sit one clock either side of the ideal difference because
-  // each edge is sampled on its own clock. Both delays negative means no edge.
-  function automatic real ideal_count(input int sig_ps, input int ref_ps);
-    if (sig_ps < 0 && ref_ps < 0)
-      return PRESET;
-    return PRESET + (ref_ps - sig_ps) / (CLOCK_NS * 1000.0);
-  endfunction
-
-  function automatic int delay_ps(input real clocks);
-    return (clocks < 0.0) ? -1 : int'(clocks * CLOCK_NS * 1000.0);
-  endfunction
 
   task automatic finish_bench();
     check(checks >= MIN_CHECKS, $sformatf("only %0d checks ran", checks));
@@ -145,20 +102,94 @@ module mode_change_tb;
     finish_bench();
   end
 
+  // REFERENCE
+
+  // Time of half-clock sample i after the release, which is the rising edge
+  // that starts clock 8. Sample pair m is the falling edge of clock 9 + m and
+  // the rising edge that starts clock 10 + m.
+  function automatic real sample_ns(input int index, input real high_share);
+    return (index / 2 + 1 + ((index % 2 == 0) ? high_share : 1.0)) * CLOCK_NS;
+  endfunction
+
+  // A done line is high before clear_ns and after rise_ns. It arms at its
+  // first low sample and fires at the first high sample after that.
+  function automatic bit line_high(input real time_ns, input real rise_ns, input real clear_ns);
+    return time_ns < clear_ns || time_ns > rise_ns;
+  endfunction
+
+  function automatic int arm_sample(input real rise_ns, input real clear_ns, input real high_share);
+    for (int index = 0; index < SAMPLES; index++)
+      if (!line_high(sample_ns(index, high_share), rise_ns, clear_ns))
+        return index;
+    return SAMPLES;
+  endfunction
+
+  function automatic int fire_sample(input real rise_ns, input real clear_ns, input real high_share);
+    for (int index = arm_sample(rise_ns, clear_ns, high_share) + 1; index < SAMPLES; index++)
+      if (line_high(sample_ns(index, high_share), rise_ns, clear_ns))
+        return index;
+    return SAMPLES;
+  endfunction
+
+  // The count moves one way in a frame, so clipping the total at 0 and 511
+  // is the same as saturating at every clock.
+  function automatic int reference_count(input real sig_rise_ns, input real sig_clear_ns,
+                                         input real ref_rise_ns, input real ref_clear_ns,
+                                         input real high_share);
+    int sig_fired;
+    int ref_fired;
+    int start;
+    int total;
+
+    sig_fired = fire_sample(sig_rise_ns, sig_clear_ns, high_share);
+    ref_fired = fire_sample(ref_rise_ns, ref_clear_ns, high_share);
+    if (sig_fired >= SAMPLES || ref_fired >= SAMPLES)
+      return PRESET;
+    start = arm_sample(sig_rise_ns, sig_clear_ns, high_share);
+    if (arm_sample(ref_rise_ns, ref_clear_ns, high_share) > start)
+      start = arm_sample(ref_rise_ns, ref_clear_ns, high_share);
+    total = PRESET;
+    if (ref_fired > sig_fired)
+      total += ref_fired - ((sig_fired > start) ? sig_fired : start);
+    else
+      total -= sig_fired - ((ref_fired > start) ? ref_fired : start);
+    return (total < 0) ? 0 : (total > 511) ? 511 : total;
+  endfunction
+
+  function automatic bit near_sample(input real time_ns, input real high_share);
+    for (int index = 0; index < SAMPLES; index++)
+      if (time_ns > sample_ns(index, high_share) - GUARD_NS
+          && time_ns < sample_ns(index, high_share) + GUARD_NS)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  function automatic int delay_ps(input real clocks);
+    return (clocks < 0.0) ? -1 : int'(clocks * CLOCK_NS * 1000.0);
+  endfunction
+
   // FRAME MONITOR
 
-  // Every frame end is judged here against a reference of the hold rule:
-  // after a test_sel change the next two results are held, and every other
-  // result must be published with the count of the conversion just ended.
+  // Every frame end is judged here: after a test_sel change the next two
+  // results are held, and every other result must be the reference count of
+  // the conversion just ended.
   bit         monitoring   = 1'b0;
   bit         framed       = 1'b0;
   int         phase        = 0;
   int         hold_left    = 0;
-  real        expected     = PRESET;
+  int         expected     = PRESET;
   int         published    = 0;
   int         held         = 0;
   int         equal_cases  = 0;
   int         sel_changes  = 0;
+  real        release_time;
+  real        late_start;
+  bit         sig_held;
+  bit         ref_held;
+  real        sig_rise_ns;
+  real        ref_rise_ns;
+  real        sig_clear_ns;
+  real        ref_clear_ns;
   logic       last_reset   = 1'b1;
   logic       last_sel     = 1'b0;
   logic       last_wake    = 1'b0;
@@ -167,6 +198,16 @@ module mode_change_tb;
   // A test_sel change clears wake on the same clock, so the wake expected
   // beside an unchanged count is the last one or, at a change, low.
   logic       held_wake;
+
+  // The model clears a late line only 600 ns after this edge, so its level
+  // here is the one it keeps into the release.
+  always @(posedge vtc_reset) begin
+    late_start = $realtime;
+    sig_held   = late_clear && vtc.sig_line;
+    ref_held   = late_clear && vtc.ref_line;
+  end
+
+  always @(negedge vtc_reset) release_time = $realtime;
 
   always @(negedge clk) begin
     if (monitoring) begin
@@ -192,10 +233,10 @@ module mode_change_tb;
           held++;
         end else begin
           check(valid === 1'b1, "no valid at a frame end");
-          check(count >= clamp_count($ceil(expected - 1.0)) &&
-                count <= clamp_count($floor(expected + 1.0)),
-                $sformatf("count %0d, expected %0.2f", count, expected));
-          check(wake === (count >= threshold),
+          check(count === expected,
+                $sformatf("count %0d, reference %0d (edges %0.3f and %0.3f ns, duty %0.2f)",
+                          count, expected, sig_rise_ns, ref_rise_ns, duty));
+          check(wake === (expected >= threshold),
                 $sformatf("wake %b with count %0d and threshold %0d", wake, count, threshold));
           if (count == threshold)
             equal_cases++;
@@ -210,7 +251,17 @@ module mode_change_tb;
 
       if (vtc_reset === 1'b0 && last_reset === 1'b1) begin
         check(!framed || phase == RESET_CLOCKS, $sformatf("vtc_reset high for %0d clocks", phase));
-        expected = (sig_stuck || ref_stuck) ? PRESET : ideal_count(sig_delay_ps, ref_delay_ps);
+        sig_rise_ns  = (sig_stuck_low || sig_delay_ps < 0) ? NEVER_NS : sig_delay_ps / 1000.0;
+        ref_rise_ns  = (ref_stuck_low || ref_delay_ps < 0) ? NEVER_NS : ref_delay_ps / 1000.0;
+        sig_clear_ns = sig_stuck_low ? -NEVER_NS : sig_stuck_high ? NEVER_NS
+                     : sig_held ? late_start + LATE_CLEAR_NS - release_time : -NEVER_NS;
+        ref_clear_ns = ref_stuck_low ? -NEVER_NS : ref_stuck_high ? NEVER_NS
+                     : ref_held ? late_start + LATE_CLEAR_NS - release_time : -NEVER_NS;
+        check(!near_sample(sig_rise_ns, duty) && !near_sample(ref_rise_ns, duty)
+              && !near_sample(sig_clear_ns, duty) && !near_sample(ref_clear_ns, duty),
+              $sformatf("a done edge within %0.2f ns of a clock edge (%0.3f and %0.3f ns)",
+                        GUARD_NS, sig_rise_ns, ref_rise_ns));
+        expected = reference_count(sig_rise_ns, sig_clear_ns, ref_rise_ns, ref_clear_ns, duty);
       end
     end
 
@@ -228,6 +279,7 @@ module mode_change_tb;
     @(posedge vtc_reset);
     @(negedge clk);
     #1;
+    duty = next_duty;
   endtask
 
   task automatic convert(input real sig_clocks, input real ref_clocks, input int level);
@@ -237,33 +289,20 @@ module mode_change_tb;
     threshold    = level;
   endtask
 
-  // A stuck line is set or cleared inside the precharge, like the delays.
-  task automatic convert_stuck(input real sig_clocks, input real ref_clocks, input bit sig_high, input bit ref_high);
+  // Each edge lands offset_ns from half-clock sample index, and a negative
+  // index never fires.
+  task automatic convert_near(input int sig_index, input real sig_offset_ns,
+                              input int ref_index, input real ref_offset_ns, input int level);
     frame_start();
-    sig_delay_ps = delay_ps(sig_clocks);
-    ref_delay_ps = delay_ps(ref_clocks);
-    sig_stuck    = sig_high;
-    ref_stuck    = ref_high;
-    threshold    = 16;
+    sig_delay_ps = (sig_index < 0) ? -1 : int'((sample_ns(sig_index, duty) + sig_offset_ns) * 1000.0);
+    ref_delay_ps = (ref_index < 0) ? -1 : int'((sample_ns(ref_index, duty) + ref_offset_ns) * 1000.0);
+    threshold    = level;
   endtask
 
-  task automatic long_convert(input real sig_clocks, input real ref_clocks);
-    real ideal;
-
-    @(posedge long_vtc_reset);
-    @(negedge clk);
-    #1;
-    long_sig_ps = delay_ps(sig_clocks);
-    long_ref_ps = delay_ps(ref_clocks);
-    ideal       = ideal_count(long_sig_ps, long_ref_ps);
-
-    @(posedge long_vtc_reset);
-    @(negedge clk);
-    check(long_valid === 1'b1, "no valid from the long-frame copy");
-    check(long_count >= clamp_count($ceil(ideal - 1.0)) &&
-          long_count <= clamp_count($floor(ideal + 1.0)),
-          $sformatf("long-frame count %0d, expected %0.2f", long_count, ideal));
-    check(long_wake === (long_count >= threshold), "long-frame wake");
+  // A stuck line is set or cleared inside the precharge, like the delays.
+  task automatic convert_stuck(input real sig_clocks, input real ref_clocks, input logic [3:0] pattern);
+    convert(sig_clocks, ref_clocks, THRESHOLD);
+    {sig_stuck_high, sig_stuck_low, ref_stuck_high, ref_stuck_low} = pattern;
   endtask
 
   task automatic wait_published();
@@ -311,12 +350,17 @@ module mode_change_tb;
       @(negedge clk);
       #1;
       odd_frame    = !odd_frame;
-      sig_delay_ps = delay_ps(odd_frame ? 60.3 : 100.6);
-      ref_delay_ps = delay_ps(odd_frame ? 100.3 : 90.6);
+      sig_delay_ps = delay_ps(odd_frame ? 60.3 : 100.7);
+      ref_delay_ps = delay_ps(odd_frame ? 100.3 : 90.7);
     end
   end
 
   // SEQUENCE
+
+  real        duties[3]   = '{0.5, 0.45, 0.55};
+  real        offsets[4]  = '{-0.9, -0.2, 0.2, 0.9};
+  logic [3:0] stuck[9]    = '{4'b1000, 4'b0100, 4'b0010, 4'b0001, 4'b1010, 4'b0101, 4'b1001,
+                              4'b0110, 4'b0000};  // signal high, signal low, reference high, reference low
 
   initial begin
     int changes_before;
@@ -325,72 +369,78 @@ module mode_change_tb;
     #13 rst_n = 1'b1;
     monitoring = 1'b1;
 
-    fork
-      begin
-        // COUNT AGAINST DELAY, BOTH ORDERS
-        convert(100.5, 150.5, 16);
-        convert(150.5, 100.5, 16);
-        convert(40.3, 40.3, 16);
-        convert(12.2, 12.9, 16);
-        convert(20.3, 288.9, 16);
-        convert(288.4, 20.1, 16);
-        convert(60.25, 35.75, 16);
-        convert(70.1, 38.3, 16);
-        convert(33.9, 4.6, 16);
-        convert(5.5, 69.5, 16);
-        convert(200.25, 231.75, 16);
-        for (int k = 0; k < 40; k++)
-          convert(120.0 + 0.13 * k, 50.0 + 0.13 * k + 3.71 * k, 16);
+    foreach (duties[run]) begin
+      next_duty = duties[run];
 
-        // WAKE COMPARE
-        convert(50.5, 100.5, 82);
-        convert(50.5, 100.5, 83);
-        convert(50.5, 100.5, 81);
-        convert(50.5, 100.5, 0);
-        convert(50.5, 100.5, 511);
-        convert(100.5, 30.5, 0);
-        convert(100.5, 30.5, 1);
-        convert(-1.0, -1.0, 32);
-        convert(-1.0, -1.0, 33);
-        convert(10.5, 280.5, 302);
-        convert(10.5, 280.5, 303);
+      // COUNT AGAINST DELAY, BOTH ORDERS
+      convert(100.3, 150.3, THRESHOLD);
+      convert(150.3, 100.3, THRESHOLD);
+      convert(40.3, 40.3, THRESHOLD);
+      convert(12.2, 12.9, THRESHOLD);
+      convert(20.3, 288.9, THRESHOLD);
+      convert(288.4, 20.1, THRESHOLD);
+      convert(60.25, 35.75, THRESHOLD);
+      convert(70.1, 38.3, THRESHOLD);
+      convert(33.9, 4.6, THRESHOLD);
+      convert(5.3, 69.3, THRESHOLD);
+      convert(200.25, 231.75, THRESHOLD);
+      for (int step = 0; step < 40; step++)
+        convert(120.05 + 0.11 * step, 50.09 + 3.8 * step, THRESHOLD);
 
-        // DONE LINES THAT CLEAR 0.6 US LATE
-        // The model reads late_clear at each precharge, so the first of
-        // these frames still clears on time.
-        late_clear = 1'b1;
-        convert(100.5, 150.5, 16);
-        convert(150.5, 100.5, 16);
-        convert(60.5, 60.5, 16);
-        convert(250.5, 90.5, 16);
-        convert(90.5, 250.5, 16);
-        late_clear = 1'b0;
-        convert(100.5, 150.5, 16);
-
-        // DONE LINES STUCK HIGH
-        convert_stuck(100.5, 150.5, 1'b1, 1'b0);
-        convert_stuck(100.5, 150.5, 1'b0, 1'b1);
-        convert_stuck(150.5, 100.5, 1'b1, 1'b0);
-        convert_stuck(150.5, 100.5, 1'b0, 1'b1);
-        convert_stuck(-1.0, -1.0, 1'b1, 1'b1);
-        convert_stuck(100.5, 150.5, 1'b0, 1'b0);
-        frame_start();
+      // EDGES BESIDE CLOCK EDGES
+      foreach (offsets[which]) begin
+        convert_near(150, offsets[which], 250, -5.0, THRESHOLD);
+        convert_near(151, offsets[which], 250, -5.0, THRESHOLD);
+        convert_near(150, -5.0, 250, offsets[which], THRESHOLD);
+        convert_near(150, -5.0, 251, offsets[which], THRESHOLD);
       end
-      begin
-        // UPPER SATURATION
-        long_convert(20.5, 470.5);
-        long_convert(20.5, 498.5);
-        long_convert(20.5, 499.5);
-        long_convert(20.5, 520.5);
-        long_convert(10.5, 1000.5);
-        long_convert(900.5, 10.5);
-      end
-    join
 
-    check(equal_cases >= 4, $sformatf("only %0d results equal to the threshold", equal_cases));
+      // WAKE COMPARE
+      convert_near(50, -3.0, 50 + THRESHOLD - PRESET - 1, -3.0, THRESHOLD);
+      convert_near(50, -3.0, 50 + THRESHOLD - PRESET, -3.0, THRESHOLD);
+      convert_near(50, -3.0, 50 + THRESHOLD - PRESET + 1, -3.0, THRESHOLD);
+      convert_near(50, -3.0, 50 + THRESHOLD - PRESET, -3.0, 0);
+      convert_near(50, -3.0, 50 + THRESHOLD - PRESET, -3.0, 511);
+      convert_near(50 + PRESET, -3.0, 50, -3.0, 0);
+      convert_near(50 + PRESET - 1, -3.0, 50, -3.0, 1);
+      convert(-1.0, -1.0, PRESET);
+      convert(-1.0, -1.0, PRESET + 1);
+      convert_near(10, -3.0, 10 + 511 - PRESET - 1, -3.0, 511);
+      convert_near(10, -3.0, 10 + 511 - PRESET, -3.0, 511);
+
+      // SATURATION FROM 510 AND FROM 1
+      convert_near(20, -3.0, 20 + 448, -3.0, 511);
+      convert_near(21, -3.0, 21 + 449, -3.0, 511);
+      convert_near(21 + 65, -3.0, 21, -3.0, 1);
+      convert_near(20 + 65, -3.0, 20, -3.0, 1);
+
+      // DONE LINES THAT CLEAR 0.6 US LATE
+      // The model reads late_clear at each precharge, so the first of
+      // these frames still clears on time.
+      late_clear = 1'b1;
+      convert(100.3, 150.3, THRESHOLD);
+      convert(150.3, 100.3, THRESHOLD);
+      convert(60.3, 60.3, THRESHOLD);
+      convert(1.3, 60.3, THRESHOLD);
+      convert(250.3, 90.3, THRESHOLD);
+      convert(90.3, 250.3, THRESHOLD);
+      late_clear = 1'b0;
+      convert(100.3, 150.3, THRESHOLD);
+
+      // DONE LINES STUCK HIGH OR LOW
+      foreach (stuck[pattern]) begin
+        convert_stuck(100.3, 150.3, stuck[pattern]);
+        convert(150.3, 100.3, THRESHOLD);
+        convert(100.3, 100.3, THRESHOLD);
+      end
+    end
+
+    next_duty = 0.5;
+    frame_start();
+    check(equal_cases >= 15, $sformatf("only %0d results equal to the threshold", equal_cases));
 
     // TEST MODE TOGGLED AT EVERY CLOCK OF A FRAME
-    threshold = 50;
+    threshold = THRESHOLD;
     alternate = 1'b1;
     for (int target = 0; target < FRAME_CLOCKS; target++) begin
       toggle_at(target, 1'b1);
@@ -419,7 +469,7 @@ module mode_change_tb;
     check(sel_changes == 2 * FRAME_CLOCKS + 2,
           $sformatf("%0d test_sel changes", sel_changes));
     check(held >= 2 * 2 * FRAME_CLOCKS, $sformatf("only %0d held frames", held));
-    check(published >= 100, $sformatf("only %0d published frames", published));
+    check(published >= 300, $sformatf("only %0d published frames", published));
     finish_bench();
   end
 

@@ -18,12 +18,10 @@ module reset_tb;
   logic       clk       = 1'b0;
   logic       rst_n     = 1'b0;
   logic       test_mode = 1'b0;
-  logic [8:0] threshold = 9'd40;
-  int         sig_delay_ps = 1_906_250;  // 30.5 clocks
-  int         ref_delay_ps = 5_656_250;  // 90.5 clocks
+  logic [8:0] threshold = 9'd96;
+  int         sig_delay_ps = 1_893_750;  // 30.3 clocks
+  int         ref_delay_ps = 5_643_750;  // 90.3 clocks
   bit         late_clear   = 1'b0;
-  bit         sig_stuck    = 1'b0;
-  bit         ref_stuck    = 1'b0;
 
   always #(CLOCK_NS / 2) clk = ~clk;
 
@@ -52,14 +50,16 @@ module reset_tb;
   );
 
   vtc_model vtc (
-    .vtc_reset    (vtc_reset),
-    .sig_delay_ps (sig_delay_ps),
-    .ref_delay_ps (ref_delay_ps),
-    .late_clear   (late_clear),
-    .sig_stuck    (sig_stuck),
-    .ref_stuck    (ref_stuck),
-    .sig_done     (sig_done),
-    .ref_done     (ref_done)
+    .vtc_reset      (vtc_reset),
+    .sig_delay_ps   (sig_delay_ps),
+    .ref_delay_ps   (ref_delay_ps),
+    .late_clear     (late_clear),
+    .sig_stuck_high (1'b0),
+    .sig_stuck_low  (1'b0),
+    .ref_stuck_high (1'b0),
+    .ref_stuck_low  (1'b0),
+    .sig_done       (sig_done),
+    .ref_done       (ref_done)
   );
 
   // UNKNOWN OUTPUTS

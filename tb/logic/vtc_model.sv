@@ -2,24 +2,26 @@
 
 module vtc_model (
   input  logic vtc_reset,
-  input  int   sig_delay_ps,  // negative: no edge in this conversion
+  input  int   sig_delay_ps,    // negative: no edge in this conversion
   input  int   ref_delay_ps,
-  input  bit   late_clear,    // done lines clear 0.6 us after vtc_reset rises
-  input  bit   sig_stuck,     // sig_done held high
-  input  bit   ref_stuck,     // ref_done held high
+  input  bit   late_clear,      // done lines clear 0.6 us after vtc_reset rises
+  input  bit   sig_stuck_high,
+  input  bit   sig_stuck_low,
+  input  bit   ref_stuck_high,
+  input  bit   ref_stuck_low,
   output logic sig_done,
   output logic ref_done
 );
 
   localparam real LATE_CLEAR_NS = 600.0;
 
-  int ramp      = 0;
-  int precharge = 0;
+  logic sig_line  = 1'b0;  // comparator outputs ahead of the stuck faults
+  logic ref_line  = 1'b0;
+  int   ramp      = 0;
+  int   precharge = 0;
 
-  initial begin
-    sig_done = 1'b0;
-    ref_done = 1'b0;
-  end
+  assign sig_done = !sig_stuck_low && (sig_line || sig_stuck_high);
+  assign ref_done = !ref_stuck_low && (ref_line || ref_stuck_high);
 
   // PRECHARGE
 
@@ -32,13 +34,10 @@ module vtc_model (
     if (late_clear)
       #(LATE_CLEAR_NS);
     if (started == precharge) begin
-      sig_done = sig_stuck;
-      ref_done = ref_stuck;
+      sig_line = 1'b0;
+      ref_line = 1'b0;
     end
   end
-
-  always @(sig_stuck) sig_done = sig_stuck;
-  always @(ref_stuck) ref_done = ref_stuck;
 
   // CONVERSION
 
@@ -57,9 +56,9 @@ module vtc_model (
       #(delay_ps / 1000.0);
       if (armed == ramp && vtc_reset === 1'b0) begin
         if (signal_channel)
-          sig_done = 1'b1;
+          sig_line = 1'b1;
         else
-          ref_done = 1'b1;
+          ref_line = 1'b1;
       end
     end
   endtask

@@ -63,7 +63,7 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Cause: the first layout routes nets that leave a row on metal2 trunks at the cell's left and right margins. They add about 40 fF to each comparator's inner nodes and 382 fF to each ramp. With the comparator nodes' wiring removed from the extracted netlist, the ss_cold 1.6 V delay falls to 17.35 us, and with only the ramps' removed to 18.59 us (plain ngspice on the extracted netlist).
 - Fix: the two PMOS rows were merged into one that faces the comparators' NMOS row across a single wiring channel, so o1, o2, the inputs and the done lines run only there (3 to 9 fF each); nets that span channels climb on local metal4 trunks; each ramp leaves the MIM array by one lead from its outer unit. The cell shrank from 189.8 × 157.5 um to 161.1 × 129.4 um. The extracted delays now run 4.3 to 4.9 % over the schematic's at zero input, the longest is 16.98 us at ss_cold and 1.6 V, and core_span has a value at every corner and supply, least 5.48 us at ff_hot and 2.0 V (`signoff run signoff/vtc_core.toml`, extracted). The o1 nodes are the most sensitive left, about 0.06 us per fF.
 
-## A count step lost at ff_hot (open after three attempts)
+## A count step lost at ff_hot
 
 - Seen: the vtc bench reads 63 steps at ff_hot and 1.6 V, and 62 to 64 over mismatch samples at ff_hot and 2.0 V (schematic, before the clamp below). With the clamp and the extracted core it reads 64 at five of the six corner and supply points and 63 at ff_hot and 2.0 V, and over the 8 mismatch samples there five read 64, two 63 and one 60 (CI run). At 246 mV the signal edge moved 1.13 clocks from the step before while the reference edge moved 4.8 ns across a clock edge, so the count stood still.
 - Cause: the reference edge still drifts 44 to 63 ns over the signal sweep through the shared trip level, and at the fast end a step is only 1.1 to 1.4 clocks, so one crossing of a clock edge by the reference can cancel a step.
@@ -71,6 +71,7 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Attempt 2: a clamp on each ramp, a diode-connected PMOS from vdda switched on by the channel's own done line, so that a fired ramp stops about one Vsg under vdda instead of running down into the starving devices' triode region. Block runs with an ideal buffer in turn on each shared net of the signal channel (outside the project, schematic) had shown two paths: at the top of the span the starving devices' drains fell to 0.07 V, and the precharge then kicked `ib_vtc` by an amount that followed the last frame's input, and at the low end the signal comparator loaded `vtrip` through its trip-side gate until it fired. The clamp removed the first. In the vtc bench at ff_hot the reference edge no longer moves over the top 110 mV (0.0 to 0.1 ns a step), but it still drifts 31 ns over the first 140 mV at 1.6 V and 30 ns at 2.0 V, and at 1.6 V a step is lost at 39 mV, so the bench reads 63 steps at 1.6 V and 64 at 2.0 V (`signoff sim signoff/hulwake.toml vtc --corner ff_hot --samples 0 --at vdd=1.6,2.0`, schematic). The clamp is kept.
 - Attempt 3: the trip level held on each channel's own capacitor from the release until that channel fires, a cascode under each ramp so that the starving devices' drains no longer follow it, and a trip string of 4 units at 8.5 times the bias current (0.44 MOhm) so that the held levels are restored within the precharge. In block runs of 16 frames the reference edge stayed within 4 ns over the sweep at ff_hot. In the vtc bench it did not: the reference edge fell 29 ns at ff_hot and 1.6 V and 220 ns at ss_cold and 1.6 V over the 65 frames, a slow settling that the short block runs had not reached, the bench again read 63 steps at ff_hot and 1.6 V, and the longest delay at ss_cold grew to 18.46 us against 18 us (`signoff sim signoff/hulwake.toml vtc` on a copy of the project, schematic). The change was not kept.
 - A last variant kept the clamp and changed only the trip string, to 4 units at 9.5 times the bias current, so that the shared trip level sits on 0.44 MOhm. The reference edge's drift halved, to 15 ns at ff_hot, but the lost step moved to ff_hot and 2.0 V (63) and the longest delay at ss_cold and 1.6 V grew to 18.58 us, so it was not kept either (same bench and copy, schematic).
+- Fix: the loss was in the quantisation, not in the VTC. With the clock's rising edges at 1 ns + k·62.5 ns, each published count equals the preset plus the rising edges before the reference edge less those before the signal edge, and re-quantising the CI run's own vtc waveforms on both clock edges gave 64 distinct counts at every corner, supply and sample. The logic now samples each done line on both clock edges and counts half clocks (31.25 ns LSB, preset 64), so a reference edge that crosses one clock edge costs half a signal step of 1.1 to 1.4 clocks instead of all of it. The vtc bench reads 64 steps at ff_hot and 2.0 V, with a smallest count increment of 1 LSB, and 64 in each mismatch sample there (`signoff sim signoff/hulwake.toml vtc --corner ff_hot --at vdd=2.0 --samples 8`, extracted VTC core). The trip-level drift is still there, about 40 ns at ff_hot.
 
 ## Model detector fit 9 to 20 % off
 
@@ -84,3 +85,9 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Cause: the model's detector and gain stage reach a count over the threshold in the frame that starts with the carrier, and the transistors' do not; the model's rise at carrier onset is faster than the followers' and the p-well filter's. Not traced further.
 - Fix: open. Both set times are well inside 50 us, and the wake bench uses the transistors' slowest phase.
 
+
+## Logic bench edges on a sampling edge
+
+- Seen: moved to half-clock counting, the logic bench's done edges, placed at whole-and-a-half clocks after the release, landed exactly on a falling clock edge at 50 % duty, so the sample that caught them depended on the simulator's event order.
+- Cause: the edges had been placed midway between rising edges, which is where the falling-edge synchroniser now samples.
+- Fix: the bench places edges at a quarter or 0.3 of a clock, and at 0.2 and 0.9 ns either side of both clock edges where the case needs them near an edge, and any frame whose edge lands within 50 ps of a clock edge fails the bench (`signoff sim signoff/hulwake.toml logic`, 0 failures in 1.9 million checks).

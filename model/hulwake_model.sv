@@ -9,6 +9,8 @@ module hulwake_model #(
   parameter real DET_LEVEL_ZERO    = 0.8,
   parameter real DET_RISE_TAU_NS   = 1000.0,
   parameter real DET_FALL_SLEW     = 25.0e-6,
+  parameter real DET_BIAS_ON_NS    = 0.0,
+  parameter real DET_BIAS_WIDTH_NS = 1.0,
   // GAIN STAGE
   parameter real GAIN_SWING        = 0.25,
   parameter real GAIN_SLOPE_FACTOR = 1.4,
@@ -67,7 +69,8 @@ module hulwake_model #(
   // DETECTOR AND GAIN
   hulwake_envdet #(
     .SLOPE_FACTOR(DET_SLOPE_FACTOR), .COUPLING(DET_COUPLING), .LEVEL_ZERO(DET_LEVEL_ZERO),
-    .RISE_TAU_NS(DET_RISE_TAU_NS), .FALL_SLEW(DET_FALL_SLEW), .TEMP_C(TEMP_C), .STEP_NS(STEP_NS)
+    .RISE_TAU_NS(DET_RISE_TAU_NS), .FALL_SLEW(DET_FALL_SLEW), .BIAS_ON_NS(DET_BIAS_ON_NS),
+    .BIAS_WIDTH_NS(DET_BIAS_WIDTH_NS), .TEMP_C(TEMP_C), .STEP_NS(STEP_NS)
   ) envdet (
     .rf_amplitude(rf_amplitude), .det_p(det_p), .det_n(det_n)
   );

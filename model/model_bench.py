@@ -26,31 +26,46 @@ def simulate(corner):
     detector, _ = decks.finish(decks.start(decks.detector_deck(corner), "detector", corner))
     zero_level, = decks.need(detector, ["det_zero_level"], "detector")
     gain, gain_folder = decks.finish(decks.start(decks.gain_deck(corner, zero_level), "gain", corner))
+    startup, _ = decks.finish(decks.start(decks.startup_deck(corner), "startup", corner))
     delays, _ = decks.finish(reference)
-    return law, law_folder, trip, detector, gain, gain_folder, delays
+    return law, law_folder, trip, detector, gain, gain_folder, startup, delays
 
 
 # PARAMETER FITS
 
-def fit_parameters(corner, law, law_folder, trip, detector, gain, gain_folder):
+def fit_parameters(corner, law, law_folder, trip, detector, gain, gain_folder, startup):
     temp = corner.temp
     parameters = {"TEMP_C": temp}
     report = {}
 
     # DETECTOR
-    zero, zero_level, output_zero, rise_tau_ns, fall_slew = decks.need(
-        detector, ["det_zero", "det_zero_level", "output_zero", "rise_tau_ns", "fall_slew_v_per_us"], "detector")
+    zero, zero_level, output_zero, zero_before, fall_slew = decks.need(
+        detector, ["det_zero", "det_zero_level", "output_zero", "zero_before", "fall_slew_v_per_us"], "detector")
     steps = range(len(decks.DETECTOR_STEPS))
     levels = decks.need(detector, [f"level{k}" for k in steps] + ["level_100mv"], "detector")
     outputs = decks.need(detector, [f"output{k}" for k in steps] + ["output_100mv"], "detector")
     amplitudes = decks.DETECTOR_STEPS + [0.1]
     rises = [level - zero for level in levels]
     detector_fit = fit.fit_detector(amplitudes, rises, temp)
-    if not (rise_tau_ns > 0 and fall_slew > 0):
-        raise fit.FitFailed("detector: rise or fall not measured")
+    if not fall_slew > 0:
+        raise fit.FitFailed("detector: fall not measured")
+    onset = np.array(decks.need(detector, [f"onset{k}" for k in range(len(decks.ONSET_DELAYS))], "detector"))
+    rise_fit = fit.fit_rise(decks.ONSET_DELAYS, onset - zero_before, levels[-1] - zero_before)
     parameters.update(DET_SLOPE_FACTOR=detector_fit["slope_factor"], DET_COUPLING=detector_fit["coupling"],
-                      DET_LEVEL_ZERO=zero_level, DET_RISE_TAU_NS=rise_tau_ns, DET_FALL_SLEW=fall_slew * 1e-3)
+                      DET_LEVEL_ZERO=zero_level, DET_RISE_TAU_NS=1e9 * rise_fit["tau"], DET_FALL_SLEW=fall_slew * 1e-3)
     report["detector"] = {"amplitudes_v": amplitudes, "rises_v": rises, **detector_fit}
+    report["onset"] = {"delays_s": decks.ONSET_DELAYS, "rises_v": (onset - zero_before).tolist(), **rise_fit}
+
+    # DETECTOR START-UP
+    starts = []
+    for k in range(len(decks.STARTUP_CARRIERS)):
+        names = [f"start{k}_zero"] + [f"start{k}_{n}" for n in range(len(decks.ONSET_DELAYS))]
+        zero_start, *samples = decks.need(startup, names, "startup")
+        starts.append([sample - zero_start for sample in samples])
+    startup_fit = fit.fit_startup(decks.STARTUP_CARRIERS, decks.ONSET_DELAYS, starts, levels[-1] - zero_before,
+                                  rise_fit["tau"])
+    parameters.update(DET_BIAS_ON_NS=1e9 * startup_fit["on"], DET_BIAS_WIDTH_NS=1e9 * startup_fit["width"])
+    report["startup"] = {"starts_s": decks.STARTUP_CARRIERS, "rises_v": starts, **startup_fit}
 
     # GAIN STAGE
     transfer = decks.read_table(gain_folder / "gain_transfer.txt", ["v-sweep", "v(gain_p)", "v(gain_n)"])
@@ -128,11 +143,11 @@ def model_figures(image, folder):
 def main():
     try:
         corner = decks.Corner()
-        law, law_folder, trip, detector, gain, gain_folder, delays = simulate(corner)
+        law, law_folder, trip, detector, gain, gain_folder, startup, delays = simulate(corner)
         transistor_delays_us = decks.need(delays, [f"delay{k}_us" for k in range(len(GAIN_LEVELS))], "vtc_delay")
         if not all(0 < delay < 19.5 for delay in transistor_delays_us):
             raise fit.FitFailed("vtc_delay: a transistor delay lies outside the conversion window")
-        parameters, report = fit_parameters(corner, law, law_folder, trip, detector, gain, gain_folder)
+        parameters, report = fit_parameters(corner, law, law_folder, trip, detector, gain, gain_folder, startup)
         run.write_parameters(parameters, corner.folder)
         image = run.compile_model(corner.folder)
         model_delays_us, counts = model_figures(image, corner.folder)
@@ -159,6 +174,11 @@ def main():
     print(f"det_coupling = {parameters['DET_COUPLING']:.4g}")
     print(f"det_fit_error_pct = {100 * report['detector']['worst_relative']:.3g}")
     print(f"chain_error_mv = {1000 * report['chain']['worst_v']:.3g}")
+    print(f"det_rise_tau_us = {1e-3 * parameters['DET_RISE_TAU_NS']:.4g}")
+    print(f"det_rise_error_pct = {100 * report['onset']['worst_of_final']:.3g}")
+    print(f"det_bias_on_us = {1e-3 * parameters['DET_BIAS_ON_NS']:.4g}")
+    print(f"det_bias_width_us = {1e-3 * parameters['DET_BIAS_WIDTH_NS']:.4g}")
+    print(f"det_startup_error_pct = {100 * report['startup']['worst_of_final']:.3g}")
     print(f"gain_swing_mv = {1000 * parameters['GAIN_SWING']:.4g}")
     print(f"timing_capacitance_pf = {1e12 * parameters['SIG_CAPACITANCE']:.4g}")
     print(f"weak_current_na = {1e9 * parameters['SIG_CURRENT_WEAK']:.4g}")

@@ -231,6 +231,20 @@ def settled(name, end, spacing, vector="difference"):
     return lines
 
 
+# The rise after a carrier starts is read as an average over one carrier
+# period at each of these delays, so the ripple stays out of the fit.
+ONSET_DELAYS = [0.25e-6, 0.5e-6, 0.75e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 4e-6, 5e-6, 6e-6, 8e-6, 10e-6,
+                12e-6, 15e-6, 20e-6]
+
+
+def onset_samples(name, on, vector="difference"):
+    period = 1 / CARRIER_HZ
+    lines = [f"meas tran {name}{k} avg {vector} from={on + delay - period / 2:.9g} to={on + delay + period / 2:.9g}"
+             for k, delay in enumerate(ONSET_DELAYS)]
+    lines.append("print " + " ".join(f"{name}{k}" for k in range(len(ONSET_DELAYS))))
+    return lines
+
+
 def detector_deck(corner):
     vdd = corner.vdd
     envelope = ["0 0"]
@@ -261,16 +275,14 @@ def detector_deck(corner):
     measures += [f"meas tran zero_before avg difference from={on - 2e-6:.9g} to={on:.9g}",
                  *settled("level_100mv", off, 12.5e-6),
                  *settled("output_100mv", off, 12.5e-6, "output"),
-                 "let rise_mark = zero_before + 0.632*(level_100mv - zero_before)",
-                 f"meas tran t_rise when difference=rise_mark rise=1 td={on:.9g}",
+                 *onset_samples("onset", on),
                  f"meas tran level_at_removal avg difference from={off - 1e-6:.9g} to={off:.9g}",
                  "let fall_high = zero_level + 0.8*(level_at_removal - zero_level)",
                  "let fall_low = zero_level + 0.4*(level_at_removal - zero_level)",
                  f"meas tran t_fall_high when difference=fall_high fall=1 td={off:.9g}",
                  f"meas tran t_fall_low when difference=fall_low fall=1 td={off:.9g}",
-                 f"let rise_tau_ns = 1e9*(t_rise - {on:.9g})",
                  "let fall_slew_v_per_us = 0.4*(level_at_removal - zero_level)/(1e6*(t_fall_low - t_fall_high))",
-                 "print level_100mv output_100mv rise_tau_ns fall_slew_v_per_us"]
+                 "print zero_before level_100mv output_100mv fall_slew_v_per_us"]
 
     # LARGE STEPS
     stop = steps(len(DETECTOR_SMALL), off + STEP_GAP, DETECTOR_LARGE) - STEP_GAP
@@ -288,6 +300,48 @@ set num_threads=1
 tran 2n {stop:.9g} 0 2n
 let difference = v(det_p) - v(det_n)
 let output = v(gain_p) - v(gain_n)
+{chr(10).join(measures)}
+.endc
+.end
+"""
+
+
+# DETECTOR START-UP
+# ib_env reaches the followers' gates through megaohms and takes some
+# 30 us (tt) to 45 us (ss_cold) after the supply ramp to come up, and
+# until then the hold capacitors charge slowly. Each copy of the bias, detector and gain stage
+# takes a 100 mV carrier at one of these times after the ramp, so one run
+# gives the rise at each.
+STARTUP_CARRIERS = [15e-6, 20e-6, 25e-6, 30e-6]
+
+
+def startup_deck(corner):
+    vdd = corner.vdd
+    copies = []
+    measures = []
+    for k, on in enumerate(STARTUP_CARRIERS):
+        copies.append(f"""Venvelope{k} envelope{k} 0 PWL(0 0 {on:.9g} 0 {on + 1e-9:.9g} 0.1)
+Bcarrier{k} carrier{k} 0 V=v(envelope{k})*sin(2*3.141592653589793*{CARRIER_HZ}*time)
+Rsource{k} carrier{k} rf_in{k} 50
+xbias{k} vdda 0 ib_env{k} ib_gain{k} ib_vtc{k} vtrip{k} bias
+xenvdet{k} vdda 0 rf_in{k} ib_env{k} det_p{k} det_n{k} envdet
+xgain{k} vdda 0 ib_gain{k} det_p{k} det_n{k} gain_p{k} gain_n{k} gain""")
+        measures += [f"let difference{k} = v(det_p{k}) - v(det_n{k})",
+                     f"meas tran start{k}_zero avg difference{k} from={on - 1e-6:.9g} to={on:.9g}",
+                     f"print start{k}_zero",
+                     *onset_samples(f"start{k}_", on, f"difference{k}")]
+    stop = max(STARTUP_CARRIERS) + max(ONSET_DELAYS) + 1e-6
+    saved = " ".join(f"v(det_p{k}) v(det_n{k})" for k in range(len(STARTUP_CARRIERS)))
+    return prefix("hulwake model: detector rise during start-up", corner) + f"""
+Vdda supply 0 PWL(0 0 2u {vdd})
+Rdda supply vdda 2
+Cdda vdda 0 100p
+{chr(10).join(copies)}
+.save {saved}
+
+.control
+set num_threads=1
+tran 2n {stop:.9g} 0 2n
 {chr(10).join(measures)}
 .endc
 .end

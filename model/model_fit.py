@@ -55,6 +55,69 @@ def fit_detector(amplitudes, rises, temp_c):
     return {"slope_factor": float(slope_factor), "coupling": float(coupling), "worst_relative": float(worst)}
 
 
+# DETECTOR ONSET
+# After a carrier step the rectified level rises as ΔV∞·(1 − exp(−t/τ)),
+# with τ fitted by least squares on samples over the whole rise.
+
+def onset_law(delays, final, tau):
+    return final * (1 - np.exp(-np.asarray(delays, dtype=float) / tau))
+
+
+def fit_rise(delays, rises, final):
+    delays = np.asarray(delays, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    if len(delays) < 3 or len(delays) != len(rises):
+        raise FitFailed("onset: need three or more samples of the rise")
+    if not final > 0:
+        raise FitFailed("onset: the carrier gave no settled rise")
+    taus = np.geomspace(10e-9, 20e-6, 2000)
+    errors = np.sum((onset_law(delays[None, :], 1.0, taus[:, None]) - rises / final) ** 2, axis=1)
+    tau = float(taus[int(np.argmin(errors))])
+    worst = np.max(np.abs(onset_law(delays, final, tau) - rises)) / final
+    return {"tau": tau, "worst_of_final": float(worst)}
+
+
+# DETECTOR START-UP
+# While the followers' bias comes up after the supply ramp, the hold
+# capacitors charge at the share b(t) = 1/(1 + exp(−(t − t_on)/t_w)) of
+# their settled rate, with t counted from the ramp. A rise that starts at
+# t_s has then spent G(t) − G(t_s) of settled time, where
+# G(t) = t_w·ln(1 + exp((t − t_on)/t_w)) is the integral of b.
+
+def bias_time(moments, on, width):
+    return width * np.logaddexp(0.0, (np.asarray(moments, dtype=float) - on) / width)
+
+
+def startup_law(start, delays, final, tau, on, width):
+    moments = start + np.asarray(delays, dtype=float)
+    spent = bias_time(moments, on, width) - bias_time(start, on, width)
+    return final * (1 - np.exp(-spent / tau))
+
+
+def fit_startup(starts, delays, rises, final, tau):
+    starts = np.asarray(starts, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    if rises.shape != (len(starts), len(delays)) or len(starts) < 2:
+        raise FitFailed("start-up: need the rise after two or more carrier starts")
+    if not (final > 0 and tau > 0):
+        raise FitFailed("start-up: no settled rise to scale the start-up by")
+    moments = starts[:, None] + delays[None, :]
+    ons = np.arange(0.0, 80e-6, 0.1e-6)[:, None, None]
+    best = None
+    for width in np.arange(0.1e-6, 15e-6, 0.1e-6):
+        spent = bias_time(moments, ons, width) - bias_time(starts[:, None], ons, width)
+        errors = np.sum((1 - np.exp(-spent / tau) - rises / final) ** 2, axis=(1, 2))
+        pick = int(np.argmin(errors))
+        if best is None or errors[pick] < best[0]:
+            best = (errors[pick], float(ons[pick, 0, 0]), float(width))
+    _, on, width = best
+    if on + width > moments.max():
+        raise FitFailed("start-up: the followers' bias had not come up by the end of the run")
+    model = np.array([startup_law(start, delays, final, tau, on, width) for start in starts])
+    return {"on": on, "width": width, "worst_of_final": float(np.max(np.abs(model - rises)) / final)}
+
+
 # GAIN STAGE
 # Δv_out = S·tanh((Δv_in − offset)/(2·n·Vt)); S is linear, so it is solved
 # for each n and offset on the grid.

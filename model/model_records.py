@@ -1,9 +1,12 @@
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import model_decks as decks
 import model_run as run
 
 SET_WINDOW_US = 56.0
@@ -22,7 +25,7 @@ def fail(message):
 
 HEADLINE_MV = [5, 10, 20, 50, 100, 250, 500, 1000]
 HOLD_FRAMES = 4
-THRESHOLD = 48
+THRESHOLD = run.THRESHOLD
 
 
 def amplitude_counts(image, folder, name, amplitudes):
@@ -50,7 +53,8 @@ def amplitude_record(image, folder):
     headline = [mv / 1000 for mv in HEADLINE_MV]
     amplitudes = sorted(set(np.round(np.geomspace(0.005, 1.0, 41), 6)) | set(headline))
     readings = amplitude_counts(image, folder, "amplitude", amplitudes)
-    print(f"Threshold {THRESHOLD}; each amplitude held {HOLD_FRAMES} frames, the last frame read.")
+    print(f"Threshold {THRESHOLD} (the preset {run.PRESET} plus {THRESHOLD - run.PRESET} LSB of {run.LSB_NS:g} ns); "
+          f"each amplitude held {HOLD_FRAMES} frames, the last frame read.")
     print("amplitude_mv count wake")
     for amplitude, (count, wake) in zip(amplitudes, readings):
         print(f"{amplitude * 1000:9.3f} {count:4d} {wake}")
@@ -151,9 +155,31 @@ def linearity_record(image, folder):
 # CARRIER START PHASE
 # A 100 mV carrier from zero field, starting this long after the
 # conversion start of frame 1, as in the wake deck. The transistor set
-# times are read from the schematic's own sweep (make phase-sweep).
+# times and frame-1 counts are read from the schematic's own sweep (make
+# phase-sweep). Frame 1 falls while the detector's bias is still coming
+# up, so the same sweep is also played in SETTLED_FRAME.
 
 PHASES_US = sorted(set([0.25 * k for k in range(80)] + [round(3.1 + 0.1 * k, 1) for k in range(9)]))
+SETTLED_FRAME = 5
+
+# The wake bench feeds rf_in from a series coil of Q 20 tuned to the
+# carrier, so the amplitude there builds up as 1 - exp(-t/τ) with
+# τ = 2Q/ω, some 0.47 us. The model takes it as steps of COIL_STEP_NS.
+COIL_Q = 20
+COIL_TAU_NS = 1e9 * 2 * COIL_Q / (2 * math.pi * decks.CARRIER_HZ)
+COIL_STEP_NS = 25.0
+
+
+def coil_carrier(start_ns, amplitude):
+    """Schedule lines of a carrier that starts at start_ns behind the coil."""
+    lines = []
+    moment = 0.0
+    while moment < 8 * COIL_TAU_NS:
+        share = 1 - math.exp(-(moment + COIL_STEP_NS / 2) / COIL_TAU_NS)
+        lines.append((start_ns + moment, amplitude * share, 0.0, 0))
+        moment += COIL_STEP_NS
+    lines.append((start_ns + moment, amplitude, 0.0, 0))
+    return lines
 
 
 def transistor_phases(path):
@@ -173,6 +199,21 @@ def transistor_phases(path):
     return table
 
 
+def transistor_first_counts(path):
+    """Frame-1 counts of the transistor sweep, by phase in us, from its run lines."""
+    counts = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        return counts
+    pattern = re.compile(rf"^wake \S+ phase=({decks.NUMBER}):.*\bcount_frame1=(\d+)\b")
+    for line in lines:
+        match = pattern.match(line)
+        if match:
+            counts[round(float(match.group(1)) * 1e6, 3)] = int(match.group(2))
+    return counts
+
+
 def committed(path):
     """Commit time of the last change to a file, or None outside a work tree."""
     result = subprocess.run(["git", "log", "-1", "--format=%ct", "--", str(path)], cwd=run.ROOT,
@@ -180,49 +221,81 @@ def committed(path):
     return int(result.stdout) if result.returncode == 0 and result.stdout.strip() else None
 
 
-def phase_record(image, folder, transistor_path):
-    measured = transistor_phases(transistor_path)
+def phase_sweep(image, folder, frame):
+    """Set time and the count of the carrier's first frame at each phase."""
     rows = []
     for phase in PHASES_US:
-        start = run.release_ns(1) + 1000 * phase
-        schedule = [(0.0, 0.0, 0.0, 0), (start, 0.1, 0.0, 0)]
-        log = run.run_model(image, f"phase_{phase:.2f}", schedule, start + 1000 * SET_WINDOW_US + 100.0, folder)
+        start = run.release_ns(frame) + 1000 * phase
+        schedule = [(0.0, 0.0, 0.0, 0)] + coil_carrier(start, 0.1)
+        log = run.run_model(image, f"phase{frame}_{phase:.2f}", schedule, start + 1000 * SET_WINDOW_US + 100.0, folder)
         rises = [row[0] for row in log["wake_rise"] if row[0] > start]
         set_us = (rises[0] - start) / 1000 if rises else None
-        first = run.frame_results(log).get(run.release_ns(1))
-        rows.append((phase, set_us, first[0] if first else -1, measured.get(round(phase, 3))))
-    print(f"A 100 mV carrier; set_us is the time from the carrier start to wake, none if not set within {SET_WINDOW_US:g} us.")
-    print("phase_us set_us_model count_frame1_model set_us_transistor")
-    for phase, set_us, count, transistor in rows:
-        model_text = "none" if set_us is None else f"{set_us:8.3f}"
-        transistor_text = "-" if transistor is None else f"{transistor:8.3f}"
-        print(f"{phase:5.2f} {model_text:>8} {count:4d} {transistor_text:>8}")
-    unset = [phase for phase, set_us, _, _ in rows if set_us is None]
+        first = run.frame_results(log).get(run.release_ns(frame))
+        rows.append((phase, set_us, first[0] if first else -1))
+    return rows
+
+
+def slowest(rows, suffix=""):
+    """Print the slowest phase of a sweep; False where a phase never set wake."""
+    unset = [phase for phase, set_us, *_ in rows if set_us is None]
     if unset:
         print(f"FAILED: no wake within {SET_WINDOW_US:g} us at phase " + ", ".join(f"{p:g}" for p in unset) + " us")
     timed = [row for row in rows if row[1] is not None]
     if timed:
-        slowest = max(timed, key=lambda row: row[1])
-        print(f"slowest_phase_us = {slowest[0]:.3g}")
-        print(f"worst_set_us = {slowest[1]:.4g}")
-        verdict = "met" if slowest[1] <= SET_LIMIT_US and not unset else "MISSED"
+        worst = max(timed, key=lambda row: row[1])
+        print(f"slowest_phase_us{suffix} = {worst[0]:.3g}")
+        print(f"worst_set_us{suffix} = {worst[1]:.4g}")
+        verdict = "met" if worst[1] <= SET_LIMIT_US and not unset else "MISSED"
         print(f"{verdict}: the specification sets wake within {SET_LIMIT_US:g} us of a 100 mV carrier")
-    compared = [(set_us, transistor) for _, set_us, _, transistor in rows if transistor is not None and set_us is not None]
+    return not unset
+
+
+def phase_record(image, folder, transistor_path):
+    measured = transistor_phases(transistor_path)
+    measured_counts = transistor_first_counts(transistor_path)
+    rows = phase_sweep(image, folder, 1)
+    print(f"A 100 mV carrier behind the coil, from frame 1; set_us is the time from the carrier start to wake, "
+          f"none if not set within {SET_WINDOW_US:g} us.")
+    print("phase_us set_us_model count_frame1_model set_us_transistor count_frame1_transistor")
+    for phase, set_us, count in rows:
+        model_text = "none" if set_us is None else f"{set_us:8.3f}"
+        transistor = measured.get(round(phase, 3))
+        transistor_text = "-" if transistor is None else f"{transistor:8.3f}"
+        count_text = measured_counts.get(round(phase, 3), "-")
+        print(f"{phase:5.2f} {model_text:>8} {count:4d} {transistor_text:>8} {count_text:>4}")
+    slowest(rows)
+
+    compared = [(set_us, measured[round(phase, 3)]) for phase, set_us, _ in rows
+                if round(phase, 3) in measured and set_us is not None]
     if not compared:
-        print(f"No transistor sweep read from {transistor_path}")
-        return
-    slowest_transistor = max(measured.items(), key=lambda item: item[1])
-    print(f"slowest_phase_us_transistor = {slowest_transistor[0]:.3g}")
-    print(f"worst_set_us_transistor = {slowest_transistor[1]:.4g}")
-    largest = max(abs(a - b) for a, b in compared)
-    print(f"largest_difference_us = {largest:.3g}")
-    if largest > 0.9 * run.FRAME_NS / 1000:
-        print("A difference of a whole frame lies between the two slowest phases, where one path still "
-              "catches the carrier in frame 1 and the other does not.")
-    sweep_time, detector_time = committed(transistor_path), committed(run.ROOT / "xschem" / "envdet.sch")
-    if sweep_time and detector_time and sweep_time < detector_time:
-        print("Note that the transistor sweep was committed before the last change to the detector schematic, "
-              "so it does not show the present detector.")
+        print(f"FAILED: no transistor sweep read from {transistor_path}")
+    else:
+        slowest_transistor = max(measured.items(), key=lambda item: item[1])
+        print(f"slowest_phase_us_transistor = {slowest_transistor[0]:.3g}")
+        print(f"worst_set_us_transistor = {slowest_transistor[1]:.4g}")
+        largest = max(abs(a - b) for a, b in compared)
+        print(f"largest_difference_us = {largest:.3g}")
+        if largest > 0.9 * run.FRAME_NS / 1000:
+            print("A difference of a whole frame lies between the two sweeps, where one path still catches the "
+                  "carrier in its first frame and the other does not.")
+        counts = [(count, measured_counts[round(phase, 3)]) for phase, _, count in rows
+                  if round(phase, 3) in measured_counts]
+        if counts:
+            print(f"largest_count_difference_frame1 = {max(abs(a - b) for a, b in counts)}")
+        else:
+            print(f"No frame-1 counts read from {transistor_path}")
+        sweep_time, detector_time = committed(transistor_path), committed(run.ROOT / "xschem" / "envdet.sch")
+        if sweep_time and detector_time and sweep_time < detector_time:
+            print("Note that the transistor sweep was committed before the last change to the detector schematic, "
+                  "so it does not show the present detector.")
+
+    settled = phase_sweep(image, folder, SETTLED_FRAME)
+    print(f"The same carrier from frame {SETTLED_FRAME}, after the detector's bias has come up (model only).")
+    print(f"phase_us set_us_model count_frame{SETTLED_FRAME}_model")
+    for phase, set_us, count in settled:
+        model_text = "none" if set_us is None else f"{set_us:8.3f}"
+        print(f"{phase:5.2f} {model_text:>8} {count:4d}")
+    slowest(settled, "_settled")
 
 
 def main():

@@ -8,6 +8,12 @@ SOURCES = ["hulwake_envdet.sv", "hulwake_gain.sv", "hulwake_vtc_channel.sv", "hu
 FRAME_NS = 20000.0
 CLOCK_NS = 62.5
 
+# COUNT SCALE
+# Both clock edges are counted, so an LSB is half a clock.
+LSB_NS = CLOCK_NS / 2
+PRESET = 64
+THRESHOLD = PRESET + 32  # 1 us between the channel edges
+
 
 class ModelFailed(Exception):
     pass
@@ -42,7 +48,7 @@ def compile_model(folder):
 
 # RUNS
 
-def run_model(image, name, schedule, stop_ns, folder, threshold=48):
+def run_model(image, name, schedule, stop_ns, folder, threshold=THRESHOLD):
     """Play a schedule of (time_ns, rf_amplitude, test_in, test_mode) and return the parsed log."""
     folder = Path(folder)
     schedule_path = folder / f"{name}_schedule.txt"

@@ -12,7 +12,7 @@ module model_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       test_mode = 1'b0;
-  logic [8:0] threshold = 9'd48;
+  logic [8:0] threshold = 9'd96;
   real        rf_amplitude = 0.0;
   real        test_in = 0.0;
 
@@ -54,7 +54,7 @@ module model_tb;
       $fatal(1);
     end
     if (!$value$plusargs("threshold=%d", threshold))
-      threshold = 9'd48;
+      threshold = 9'd96;
     log_file = $fopen(log_path, "w");
     schedule = $fopen(schedule_path, "r");
     if (schedule == 0 || log_file == 0) begin

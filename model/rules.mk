@@ -5,7 +5,7 @@
 
 MODEL_RECORDS := amplitude linearity phase
 MODEL_RUN     := build/signoff/hulwake.sim.model/spec/model/tt
-MODEL_FIT     := signoff sim signoff/hulwake.toml model --corner tt --samples 0
+MODEL_FIT     := signoff sim $(SIM_FLAGS) signoff/hulwake.toml model --corner tt --samples 0
 
 .PHONY: model-records $(MODEL_RECORDS:%=model-%)
 

@@ -98,6 +98,62 @@ class DetectorDeck(unittest.TestCase):
         self.assertLess(deck.index("level_100mv_s0"), deck.index(f"level{len(decks.DETECTOR_SMALL)}_s0"))
 
 
+class Onset(unittest.TestCase):
+    def test_rise_recovers_its_time_constant(self):
+        rises = fit.onset_law(decks.ONSET_DELAYS, 0.04, 1.6e-6)
+        result = fit.fit_rise(decks.ONSET_DELAYS, rises, 0.04)
+        self.assertAlmostEqual(result["tau"], 1.6e-6, delta=0.01e-6)
+        self.assertLess(result["worst_of_final"], 0.005)
+
+    def test_rise_of_half_the_speed_is_told_apart(self):
+        rises = fit.onset_law(decks.ONSET_DELAYS, 0.04, 3.2e-6)
+        self.assertAlmostEqual(fit.fit_rise(decks.ONSET_DELAYS, rises, 0.04)["tau"], 3.2e-6, delta=0.03e-6)
+
+    def test_rise_without_a_settled_level_fails(self):
+        with self.assertRaises(fit.FitFailed):
+            fit.fit_rise(decks.ONSET_DELAYS, np.zeros(len(decks.ONSET_DELAYS)), 0.0)
+        with self.assertRaises(fit.FitFailed):
+            fit.fit_rise([1e-6, 2e-6], [0.01, 0.02], 0.04)
+
+    def test_settled_bias_gives_the_plain_rise(self):
+        settled = fit.startup_law(200e-6, decks.ONSET_DELAYS, 0.04, 1.6e-6, 30e-6, 2e-6)
+        np.testing.assert_allclose(settled, fit.onset_law(decks.ONSET_DELAYS, 0.04, 1.6e-6), rtol=1e-9)
+        early = fit.startup_law(15e-6, decks.ONSET_DELAYS, 0.04, 1.6e-6, 30e-6, 2e-6)
+        self.assertLess(early[5], 0.01 * 0.04)
+
+    def test_startup_recovers_its_turn_on(self):
+        starts = decks.STARTUP_CARRIERS
+        rises = [fit.startup_law(start, decks.ONSET_DELAYS, 0.04, 1.6e-6, 27e-6, 2.5e-6) for start in starts]
+        result = fit.fit_startup(starts, decks.ONSET_DELAYS, rises, 0.04, 1.6e-6)
+        self.assertAlmostEqual(result["on"], 27e-6, delta=0.1e-6)
+        self.assertAlmostEqual(result["width"], 2.5e-6, delta=0.1e-6)
+
+    def test_startup_that_never_comes_up_fails(self):
+        starts = decks.STARTUP_CARRIERS
+        with self.assertRaises(fit.FitFailed):
+            fit.fit_startup(starts, decks.ONSET_DELAYS, np.zeros((len(starts), len(decks.ONSET_DELAYS))), 0.04, 1.6e-6)
+
+    def test_startup_with_one_start_fails(self):
+        with self.assertRaises(fit.FitFailed):
+            fit.fit_startup([20e-6], decks.ONSET_DELAYS, [np.zeros(len(decks.ONSET_DELAYS))], 0.04, 1.6e-6)
+
+
+class StartupDeck(unittest.TestCase):
+    def test_each_copy_takes_its_own_carrier_inside_the_run(self):
+        deck = decks.startup_deck(DetectorDeck.Corner())
+        for k, start in enumerate(decks.STARTUP_CARRIERS):
+            self.assertIn(f"Venvelope{k} envelope{k} 0 PWL(0 0 {start:.9g} 0", deck)
+            self.assertIn(f"xenvdet{k} vdda 0 rf_in{k} ib_env{k} det_p{k} det_n{k} envdet", deck)
+        stop = float(deck[deck.index("tran 2n ") + 8:].split()[0])
+        self.assertGreater(stop, max(decks.STARTUP_CARRIERS) + max(decks.ONSET_DELAYS))
+
+    def test_samples_average_one_carrier_period(self):
+        line = decks.onset_samples("onset", 100e-6)[3]
+        window = line.split("from=")[1].split(" to=")
+        self.assertAlmostEqual(float(window[1]) - float(window[0]), 1 / decks.CARRIER_HZ, delta=1e-12)
+        self.assertAlmostEqual((float(window[1]) + float(window[0])) / 2, 100e-6 + decks.ONSET_DELAYS[3], delta=1e-12)
+
+
 class GainFit(unittest.TestCase):
     def test_recovers_known_tanh(self):
         inputs = np.linspace(-0.2, 0.2, 41)
@@ -169,7 +225,7 @@ class Gain(unittest.TestCase):
 class Records(unittest.TestCase):
     def test_linearity_of_a_straight_line(self):
         levels = np.linspace(0.0, 0.25, 65)
-        figures = records.linearity_figures(levels, 13.0 - 30.0 * levels, list(range(32, 97)))
+        figures = records.linearity_figures(levels, 13.0 - 30.0 * levels, list(range(64, 129)))
         self.assertAlmostEqual(figures["span_us"], 7.5)
         self.assertAlmostEqual(figures["deviation_pct"], 0.0, places=6)
         self.assertAlmostEqual(figures["dnl_lsb"], 0.0, places=6)
@@ -197,8 +253,8 @@ class Records(unittest.TestCase):
         self.assertAlmostEqual(widths[18], 0.2)
 
     def test_first_waking_amplitude(self):
-        self.assertEqual(records.first_waking([0.01, 0.02, 0.03], [(33, 0), (50, 1), (60, 1)]), 0.02)
-        self.assertIsNone(records.first_waking([0.01, 0.02], [(33, 0), (40, 0)]))
+        self.assertEqual(records.first_waking([0.01, 0.02, 0.03], [(66, 0), (100, 1), (120, 1)]), 0.02)
+        self.assertIsNone(records.first_waking([0.01, 0.02], [(66, 0), (80, 0)]))
 
     def test_transistor_phases_from_the_sweep_table(self):
         folder = tempfile.TemporaryDirectory()
@@ -207,6 +263,28 @@ class Records(unittest.TestCase):
         path.write_text("row wake_set, met\nphase_s set_us clear_us\n0.0 1.95e+01 62\n3.1e-06 3.64e+01 62\n")
         self.assertEqual(records.transistor_phases(path), {0.0: 19.5, 3.1: 36.4})
         self.assertEqual(records.transistor_phases(Path(folder.name) / "missing.txt"), {})
+
+    def test_transistor_first_counts_from_the_run_lines(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "sweep.txt"
+        path.write_text("wake tt phase=0.0: twake_clear=none, count_frame1=80, count_frame2=174 and 3 more\n"
+                        "wake tt phase=3.1e-06: count_frame10=70, count_frame1=75, set_us=36.4\n"
+                        "wake tt phase=4e-06: count_frame2=170\n"
+                        "phase_s set_us clear_us\n0.0 3.95e+01 62\n")
+        self.assertEqual(records.transistor_first_counts(path), {0.0: 80, 3.1: 75})
+        self.assertEqual(records.transistor_first_counts(Path(folder.name) / "missing.txt"), {})
+
+    def test_coil_carrier_builds_up_to_the_amplitude(self):
+        lines = records.coil_carrier(1000.0, 0.1)
+        amplitudes = [amplitude for _, amplitude, _, _ in lines]
+        self.assertEqual(lines[0][0], 1000.0)
+        self.assertEqual(amplitudes, sorted(amplitudes))
+        self.assertAlmostEqual(amplitudes[-1], 0.1)
+        # 2Q/ω at Q 20 and 13.56 MHz is 0.4695 us.
+        self.assertAlmostEqual(records.COIL_TAU_NS, 469.5, delta=0.1)
+        crossing = next(moment for moment, amplitude, _, _ in lines if amplitude >= 0.1 * (1 - math.exp(-1)))
+        self.assertAlmostEqual(crossing - 1000.0, 469.5, delta=records.COIL_STEP_NS)
 
 
 class ModelLog(unittest.TestCase):

@@ -16,11 +16,14 @@ hulwake whole path from the coil: 100 mV carrier, field off, 10 mV carrier, logi
 
 * CARRIER SCHEDULE
 * phase: start of each carrier after its frame's conversion start, the
-* slowest of the recorded sweeps at tt, ss_cold and ff_hot. A carrier that
-* starts with a conversion is not read by it, while one that starts 50 ns
-* earlier is. The 100 mV carrier starts in frame 1 and is given 56 us to set
-* wake. After it is removed, three frames pass with no field, and the 10 mV
-* carrier starts at the same phase for 62 us.
+* slowest of the recorded sweeps at tt, ss_cold and ff_hot. The 100 mV
+* carrier starts in frame 1, 20.8 us after the supply ramp, while the
+* detector's gate bias is still rising through its megaohm resistors, so
+* its first frame reads little and the slowest phase is 0. This power-up
+* case is slower than settled operation and is kept for that reason. The
+* carrier is given 56 us to set wake. After it is removed, three frames
+* pass with no field, and the 10 mV carrier starts at the same phase for
+* 62 us.
 .param phase=0
 .param ton_hi={tconvert+tframe+phase} ton_off={ton_hi+3*tframe} ton_lo={ton_hi+6*tframe}
 .param set_window=56u clear_window=62u tstop={ton_lo+clear_window}

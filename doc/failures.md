@@ -79,12 +79,13 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Cause: not the law. At ngspice's default reltol of 1e-3 the 5 mV rise (0.13 mV on a 0.44 V node) came out 12 to 20 % high; the zero level was read 28 to 30 us after the supply ramp, while the detector settles for about 80 us; and the small steps followed the 100 mV carrier, whose slow recovery crept into them.
 - Fix: the detector deck runs at reltol 1e-4, reads the zero level at 90 us, and takes the small steps straight from zero field before the large ones. The same law now fits within 1.5 to 1.8 % at the three corners, and model_gain is 2.27 to 3.63 % against the extracted core (CI run).
 
-## Model and transistors disagree on the slowest carrier phase (open)
+## Model and transistors disagreed on the slowest carrier phase
 
-- Seen: the model's phase sweep finds the slowest start at 3.0 us after a conversion start, with wake set in 36.5 us, while the transistor sweeps at tt, ss_cold and ff_hot find it at 0, a carrier that starts with a conversion, with 39.5 us (`make model-phase`, parameters fitted at tt, VTC core extracted; `make phase-sweep`).
-- Cause: the model's detector and gain stage reach a count over the threshold in the frame that starts with the carrier, and the transistors' do not; the model's rise at carrier onset is faster than the followers' and the p-well filter's. Not traced further.
-- Fix: open. Both set times are well inside 50 us, and the wake bench uses the transistors' slowest phase.
-
+- Seen: the model's phase sweep found the slowest start at 3.0 us after a conversion start, with wake set in 36.5 us, while the transistor sweeps at tt, ss_cold and ff_hot found it at 0, a carrier that starts with a conversion, with 39.5 us (`make model-phase`, parameters fitted at tt, VTC core extracted; `make phase-sweep`).
+- Cause: not the model's onset law. The wake bench's first carrier frame starts 20.8 us after the supply ramp, and the detector followers' gate bias, which comes up through megaohm resistors, is only on at about 29 us at tt (44 us at ss_cold). In that frame the transistors' detector difference is 8.3 mV 4 us after the carrier starts, against 34.5 mV once settled (copies of the wake deck saving the inner nodes, run outside the project and not committed; schematic detector). The model's detector was settled from the start.
+- Attempt 1: the detector's rise time constant fitted by least squares over the whole 100 mV rise (1.63 us at tt, against 1.46 us from its 63 % crossing), and the carrier fed through the coil's own build-up (2Q/ω, 0.47 us). The model's slowest phase moved to 2.25 us, set in 37.25 us, and its first-frame counts matched the transistors' with the carrier in a settled frame (118 and 87 at 0 and 3 us, against 117 and 87). Kept.
+- Attempt 2: a start-up deck in the model bench puts a 100 mV carrier on four copies of bias, detector and gain at 15, 20, 25 and 30 us after the supply ramp, and the model's hold-capacitor rate follows a fitted logistic turn-on (on at 28.9 us, width 2.5 us at tt). The model now finds the slowest phase at 0, set in 39.5 us, as the transistors do, with set times within 0.005 us of theirs at every phase of the tt sweep and first-frame counts within 3 LSB (`make model-phase`, doc/records/model_phase_tt.txt). Kept.
+- In settled operation the model finds the slowest phase at 2.25 us, set in 37.25 us (same record, carrier from frame 5).
 
 ## Logic bench edges on a sampling edge
 

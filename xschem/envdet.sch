@@ -13,7 +13,7 @@ C {opin.sym} 2060 50 0 0 {name=p6 lab=det_n}
 N -300 -580 2000 -580 {}
 N -300 360 2000 360 {}
 T {GATE BIAS STACK} -300 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M2 L=6 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -300 -300 20 -300 {}
 N 20 -300 20 -130 {}
@@ -59,7 +59,7 @@ N 570 -280 570 -260 {}
 N 70 -260 570 -260 {}
 C {lab_pin.sym} 570 -260 0 1 {name=l2 lab=vssa}
 N 600 -300 630 -300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 690 -100 0 0 {name=M3 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 690 -100 0 0 {name=M3 L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 710 -130 710 -580 {}
 N 710 -100 710 -70 {}
 N 630 -300 630 -100 {}
@@ -87,8 +87,9 @@ T {wire estimate} 645 60 0 0 0.15 0.15 {}
 C {lab_wire.sym} 630 -200 0 0 {name=l4 lab=gate_p}
 T {C1: about 1 pF,} 300 -70 0 0 0.2 0.2 {}
 T {HP far below carrier} 300 -50 0 0 0.2 0.2 {}
-T {M3: regular Vt for matching, W/L 20,} 720 -190 0 0 0.2 0.2 {}
-T {small gate load on C1} 720 -170 0 0 0.2 0.2 {}
+T {M3: regular Vt, W40 L1 in two fingers} 720 -230 0 0 0.2 0.2 {}
+T {40 um2 for a pair Vt sigma of 0.77 mV} 720 -210 0 0 0.2 0.2 {}
+T {larger loads C1 and cuts the 100 mV output} 720 -190 0 0 0.2 0.2 {}
 T {M4: unit of M2, 50 nA} 710 290 0 0 0.2 0.2 {}
 T {C2: about 2 pF, ripple 4 mVpp} 830 180 0 0 0.2 0.2 {}
 T {R1 to R6: 6 units, HP corner near 50 kHz} 70 -240 0 0 0.2 0.2 {}
@@ -116,7 +117,7 @@ N 1680 -280 1680 -260 {}
 N 1180 -260 1680 -260 {}
 C {lab_pin.sym} 1680 -260 0 1 {name=l6 lab=vssa}
 N 1710 -300 1740 -300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M5 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M5 L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1820 -130 1820 -580 {}
 N 1820 -100 1820 -70 {}
 N 1740 -300 1740 -100 {}
@@ -153,24 +154,24 @@ T {R7 to R12: as R1 to R6} 1180 -240 0 0 0.2 0.2 {}
 T {M1, M3 and M5 sit in separate p-wells inside deep n-well on vdda, with body on source.} -300 400 0 0 0.25 0.25 {}
 T {Their junctions are drawn as capacitors with the kit pw2dn and ps2dn cj and cjsw at the working reverse bias,} -300 430 0 0 0.25 0.25 {}
 T {because the kit diode models give a false DC current of microamps in ngspice at some areas.} -300 460 0 0 0.25 0.25 {}
-T {Tub around each device: p-well 180 um2 and 64 um at 1.35 V, deep n-well 409 um2 and 88 um at vdda.} -300 490 0 0 0.25 0.25 {}
-C {capa.sym} 60 -30 0 0 {name=CPW1 m=1 value=64f footprint=1206 device="well junction"}
+T {Tub around each device: p-well 212 um2 and 66 um at 1.35 V, deep n-well 448 um2 and 90 um at vdda.} -300 490 0 0 0.25 0.25 {}
+C {capa.sym} 60 -30 0 0 {name=CPW1 m=1 value=72f footprint=1206 device="well junction"}
 C {lab_pin.sym} 60 -60 0 1 {name=l9 lab=vdda}
-C {capa.sym} -120 270 0 0 {name=CDNW1 m=1 value=69f footprint=1206 device="well junction"}
+C {capa.sym} -120 270 0 0 {name=CDNW1 m=1 value=72f footprint=1206 device="well junction"}
 C {lab_pin.sym} -120 240 0 1 {name=l10 lab=vdda}
 C {lab_pin.sym} -120 300 0 1 {name=l11 lab=vssa}
 T {CPW1, CDNW1: wells of M1} -100 320 0 0 0.2 0.2 {}
-C {capa.sym} 890 -20 0 0 {name=CPW3 m=1 value=64f footprint=1206 device="well junction"}
+C {capa.sym} 890 -20 0 0 {name=CPW3 m=1 value=72f footprint=1206 device="well junction"}
 C {lab_pin.sym} 890 -50 0 1 {name=l12 lab=vdda}
 N 890 10 890 50 {}
-C {capa.sym} 1010 280 0 0 {name=CDNW3 m=1 value=69f footprint=1206 device="well junction"}
+C {capa.sym} 1010 280 0 0 {name=CDNW3 m=1 value=72f footprint=1206 device="well junction"}
 C {lab_pin.sym} 1010 250 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 1010 310 0 1 {name=l14 lab=vssa}
 T {CPW3, CDNW3: wells of M3} 900 -90 0 0 0.2 0.2 {}
-C {capa.sym} 2000 -20 0 0 {name=CPW5 m=1 value=64f footprint=1206 device="well junction"}
+C {capa.sym} 2000 -20 0 0 {name=CPW5 m=1 value=72f footprint=1206 device="well junction"}
 C {lab_pin.sym} 2000 -50 0 1 {name=l15 lab=vdda}
 N 2000 10 2000 50 {}
-C {capa.sym} 2120 280 0 0 {name=CDNW5 m=1 value=69f footprint=1206 device="well junction"}
+C {capa.sym} 2120 280 0 0 {name=CDNW5 m=1 value=72f footprint=1206 device="well junction"}
 C {lab_pin.sym} 2120 250 0 1 {name=l16 lab=vdda}
 C {lab_pin.sym} 2120 310 0 1 {name=l17 lab=vssa}
 T {CPW5, CDNW5: wells of M5} 2010 -90 0 0 0.2 0.2 {}

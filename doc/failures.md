@@ -92,3 +92,9 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Seen: moved to half-clock counting, the logic bench's done edges, placed at whole-and-a-half clocks after the release, landed exactly on a falling clock edge at 50 % duty, so the sample that caught them depended on the simulator's event order.
 - Cause: the edges had been placed midway between rising edges, which is where the falling-edge synchroniser now samples.
 - Fix: the bench places edges at a quarter or 0.3 of a clock, and at 0.2 and 0.9 ns either side of both clock edges where the case needs them near an edge, and any frame whose edge lands within 50 ps of a clock edge fails the bench (`signoff sim signoff/hulwake.toml logic`, 0 failures in 1.9 million checks).
+
+## Wake margin under 5 sigma on half clocks
+
+- Seen: over 30 mismatch samples at tt, on half clocks with the threshold at 96, the 10 mV count was 67.0 ± 5.9 LSB, 4.92 sigma under the threshold, and the zero-field count 65.0 ± 5.8 LSB, 5.34 sigma (`make wake-mismatch`, VTC core extracted, other blocks schematic). The detector difference had a sigma of 1.43 mV and the gain stage's output difference 4.23 mV.
+- Cause: the channel offset met its 6 LSB budget, but that budget measured the margin from the preset, while a 10 mV carrier sits 3 LSB above it. The count moves about 1.2 LSB per mV of gain output, so the front end gave about 5.0 LSB and the VTC about 3.1. By Pelgrom shares (the kit's nfet_01v8 threshold term, 3.356 mV·um) the follower pair at W20 L1 gave 1.10 mV, about 80 % of the detector's offset power, and the sink pair 0.55 mV.
+- Fix: the followers and their bias copy went to W40 L1 in two fingers, a pair sigma of 0.77 mV, and their well-junction capacitors to 72 fF for the larger tubs. Over the same 30 samples the detector sigma is 1.05 mV, the gain output's 3.28 mV, the zero-field count 64.9 ± 5.1 LSB (6.08 sigma), the 10 mV count 67.3 ± 5.0 LSB (5.70 sigma) and the 100 mV count 168.6 ± 10.5 LSB (6.92 sigma over 96). The 100 mV detector output fell from 42.6 to 39.9 mV at tt, and wake still sets in 39.50 us at every corner, because the larger followers did not slow the detector's start after the supply ramp (wake bench at tt, ss_cold and ff_hot, schematic front end).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read twice by reviewers who had no part in it, and the first circuits were read and simulated once more. Each finding below has the test or run that covers it and its present result. Results name the run that made them. Circuit figures come from the schematic except where they say that the VTC core is the extracted layout; the vtc cell in every bench of signoff/hulwake.toml is now the extracted core.
+The plan was read by reviewers who had no part in it, before the first circuits and again after each change of the architecture, and the circuits were read and simulated twice more. Each finding below has the test or run that covers it and its present result. Results name the run that made them. "CI run" is `.ci/run` on a clean clone of commit f786664, in which both configurations end SIGNOFF PASS. The vtc cell in every bench of signoff/hulwake.toml is the extracted core, and the other blocks are schematics with estimated wire loads.
 
 Plan review
 -----------
@@ -19,32 +19,32 @@ Plan review
      - With the trip at a fixed level and the starving current PTAT over R, the delay goes as R·C·VDD/T, so no bias closes the window from 20 us (ss_cold, 2.0 V) to a 3.2 us span (ff_hot, 1.6 V).
      - high
      - Trip level I_x·R_x below vdda with R_x matched to the bias resistor, so the delay goes as R_x·C_t.
-     - vtc bench at every corner and both supplies (rows vtc_longest, vtc_span, count_steps); hand check of both ends in the design notes (doc/design_notes.md). Result: longest 16.99 us at ss_cold and 1.6 V, span 5.40 us at ff_hot and 2.0 V, deviation at most 2.92 % (``signoff sim signoff/hulwake.toml vtc``, extracted VTC core).
+     - vtc bench at every corner and both supplies (rows vtc_longest, vtc_span, count_steps); hand check of both ends in the design notes (doc/design_notes.md). Result: longest 16.99 us at ss_cold and 1.6 V, span 5.40 us at ff_hot and 2.0 V, deviation at most 2.92 % (CI run, extracted VTC core).
    * - 2
      - A 4.00 us span is 64 clocks, and the synchronisers make the count ±1, so steps can read 63 while the span passes.
      - medium
      - Fast-end span budget raised, now 5.0 us at ff_hot and 2.0 V.
-     - Row count_steps at ff_hot and 2.0 V. Result: 64 at five of the six corner and supply points, 63 at ff_hot and 2.0 V, where the reference edge, which still drifts about 40 ns over the sweep, crosses a clock edge on a step of about 1.2 clocks (extracted VTC core; open after three recorded attempts, signoff/pending).
+     - Row count_steps at ff_hot and 2.0 V. Result: on whole clocks 63 at ff_hot and 2.0 V, where the reference edge crossed a clock edge on a step of about 1.2 clocks. Counted on both clock edges (finding 13), 64 at all six corner and supply points, with a smallest count increment of 1 LSB at ff_hot and 2.0 V and 2 to 4 LSB elsewhere (CI run, extracted VTC core).
    * - 3
      - test_mode falling mid-frame with test_in at 250 mV wakes the part with no field.
      - medium
      - test_mode is synchronised and moves test_sel only inside the precharge; two frames are held after a change.
-     - Icarus bench tb/logic/mode_change_tb.sv toggles test_mode at each of the 320 clocks of a frame and fails on any valid, count or wake change in a held frame. Result: 0 failures in 1.7 million checks. The transistor-level run at tt (tb/mode_change.sp, rows mode_exit_wake and mode_exit_valid) reads 151 in test mode, no wake after the exit, no valid in the held frames and 32 in the first frame after them.
+     - Icarus bench tb/logic/mode_change_tb.sv toggles test_mode at each of the 320 clocks of a frame and fails on any valid, count or wake change in a held frame. Result: 0 failures in 1.9 million checks at 45, 50 and 55 % clock duty. The transistor-level run at tt (tb/mode_change.sp, rows mode_exit_wake and mode_exit_valid) reads 306 in test mode, no wake after the exit, no valid in the held frames and 64 in the first frame after them (CI run).
    * - 4
      - A fast ramp starts the beta multiplier through its gate capacitance alone, so a dead start-up circuit passes.
      - medium
      - The startup bench loads the bias with every client gate and adds a run from the zero-current state at full supply; the start-up branch current is printed.
-     - startup bench, both runs, at 0 C and 70 C. Result: at most 4.76 us (tt, 0 C) over every corner, branch 2.0 to 3.7 nA once settled (CI run, schematic).
+     - startup bench, both runs, at 0 C and 70 C. Result: at most 4.75 us (ss_cold at 70 C) over every corner, branch 2.0 to 3.7 nA once settled (CI run, schematic).
    * - 5
      - A carrier that starts 1 us after a conversion start is caught by that frame, so the bench missed the slowest phase.
      - medium
      - The wake bench uses the slowest phase of a recorded sweep.
-     - ``make phase-sweep`` at tt, ss_cold and ff_hot, 21 phases each (doc/records/phase_sweep_*.txt, extracted VTC core). Result: with the resized detector a carrier that starts with a conversion is no longer read by it, while one that starts 50 ns before is, so the slowest phase is 0 at all three corners, set in 39.50 us; the wake deck uses it. The first sweep, on the first detector, found 3.1 us and 36.4 us.
+     - ``make phase-sweep`` at tt, ss_cold and ff_hot, 21 phases each (doc/records/phase_sweep_*.txt, extracted VTC core, half clocks). Result: the wake bench's first carrier frame starts 20.8 us after the supply ramp, while the detector's gate bias is still coming up, so a carrier that starts with that conversion is read only in part and the slowest phase is 0, set in 39.50 us, at tt and ss_cold; at ff_hot a start 50 ns before a conversion is 0.05 us slower (39.55 us). The wake deck uses phase 0. The first sweep, on the first detector, found 3.1 us and 36.4 us.
    * - 6
      - A 100 mV carrier steers the pair only 56 to 71 %, so 100 mV does not reach 64 counts.
      - none
      - The 64 steps are the count's resolution, held by count_steps; the count spans carriers from about 10 to 200 mV.
-     - Count against carrier amplitude from the model (``make model-amplitude``, doc/records/model_amplitude_tt.txt, parameters fitted at tt, VTC core extracted). Result: 33 at 5 and 10 mV, 48 at 49.0 mV, 84 at 100 mV, 145 at 250 mV, saturating at 151 from about 400 mV.
+     - Count against carrier amplitude from the model (``make model-amplitude``, doc/records/model_amplitude_tt.txt, parameters fitted at tt, VTC core extracted). Result on half clocks: 65 at 5 and 10 mV, 96 from 52.6 mV, 159 at 100 mV, 285 at 250 mV, and 302 from about 500 mV.
    * - 7
      - With the start-up gate on the wrong node, the zero-state run rests at leakage and settling judged against the current 200 us later passes at once.
      - high
@@ -53,8 +53,8 @@ Plan review
    * - 8
      - A counter that runs only from the signal edge to the reference edge reads 0 for a part with a -5 count offset, so full input gives 63 steps.
      - medium
-     - The counter starts at 32 and counts up or down.
-     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures; over the 8 mismatch samples at ff_hot and 2.0 V in CI, five read 64, two 63 and one 60, where its reference edge settles within about 1 ns of a clock edge over 125 to 156 mV (extracted VTC core, signoff/pending).
+     - The counter starts at a preset and counts up or down; the preset is 64 on half clocks.
+     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures. Over the 8 mismatch samples at ff_hot and 2.0 V every sample reads 64 steps, with zero-input counts from 60 to 67 and a smallest increment of 1 LSB in samples 1 and 6 and 2 LSB in the rest (CI run, extracted VTC core). On whole clocks the worst sample had read 60.
 
 Review of the changed plan
 --------------------------
@@ -72,7 +72,7 @@ Review of the changed plan
      - Gating only the comparator's output hides a comparator that has not recovered from the last frame until the release.
      - high
      - The precharge returns both comparators and done lines to low before the release; a channel arms only after a low sample from clock 11 and counts its next rise; nothing is counted until both channels have armed.
-     - Logic bench frames with done lines that clear 0.6 us late and with each line stuck high. Result: 0 failures; a copy of the logic without the arming rule fails 4 checks, and a copy that counts before both channels arm fails 4. In the circuit, vtc_reset now resets the comparator's inner nodes, and the vtc bench's release_high (frames whose done lines were not both low at the release) is 0 at every corner and supply.
+     - Logic bench frames with done lines that clear 0.6 us late and with each line stuck high. Result: 0 failures; a copy of the half-clock logic that arms from clock 10 fails 9 checks, and a copy that counts before both channels arm fails 9 (copies run outside the project, not committed). In the circuit, vtc_reset now resets the comparator's inner nodes, and the vtc bench's release_high (frames whose done lines were not both low at the release) is 0 at every corner and supply.
    * - 10
      - The delay falls as the supply rises, so the worst ends are ss_cold at 1.6 V and ff_hot at 2.0 V.
      - medium
@@ -82,12 +82,12 @@ Review of the changed plan
      - With the first cut's curvature the last input steps are about 0.8 of the mean, so 68 clocks of span give only 62 or 63 distinct counts.
      - medium
      - Steps counts distinct counts; fast-end span budget 5.0 us.
-     - Rows count_steps and count_steps_mismatch. Result: DNL at most 0.20 LSB (extracted VTC core), but a step is still lost where the reference edge crosses a clock edge (signoff/pending).
+     - Rows count_steps and count_steps_mismatch. Result: DNL at most 0.20 LSB and 64 steps at every corner, supply and sample on half clocks (CI run, extracted VTC core).
    * - 12
      - Leaving test mode after a 250 mV tester level holds wake high with no field.
      - low
      - A change of test_sel clears wake.
-     - The logic bench checks at every one of its 642 test_sel changes that wake is low on that clock, half of them from frames that woke. Result: 0 failures.
+     - The logic bench checks at every one of its 644 test_sel changes that wake is low on that clock, half of them from frames that woke. Result: 0 failures.
 
 Review of the first circuits
 ----------------------------
@@ -105,7 +105,7 @@ Review of the first circuits
      - The count read the preset in every frame because both done lines were still high at the first counting clock.
      - high
      - Arming after a low sample (logic); comparator inner nodes cleared by vtc_reset (circuit).
-     - wake bench at tt. Result: 87 and 88 counts in the full frames of the 100 mV carrier, 32 and 33 with the 10 mV carrier, wake set in 39.50 us and clear over 62 us (extracted VTC core, carrier at phase 0). The comparators recover inside the precharge: release_high is 0 in the vtc bench at every corner and supply.
+     - wake bench at tt. Result on half clocks: 164 and 168 in the full frames of the 100 mV carrier, 64 with no field and 65 to 66 with the 10 mV carrier, wake set in 39.50 us and clear over 62 us (CI run, extracted VTC core, carrier at phase 0). The comparators recover inside the precharge: release_high is 0 in the vtc bench at every corner and supply.
    * - C2
      - Two d_cosim instances of one image in a deck stop the second.
      - high
@@ -125,12 +125,12 @@ Review of the first circuits
      - The reference delay moved by 0.2 us while only the signal input swept, through a shared net.
      - low
      - Find and stiffen the net.
-     - The net was vtrip. Both comparator inputs are held once it fires. Result: the reference delay moves 44 to 63 ns over the signal sweep (vtc bench, every corner), against 0.2 us before, and the channel difference stays within 2.4 % of its best-fit line (a block bench of bias, tmux and vtc run outside the project and not committed; schematic). Block runs with an ideal buffer on each shared net in turn then found two more paths: the starving devices' drains ran into triode at the top of the span, so the precharge kicked ib_vtc by an amount that followed the input, and the signal comparator loads vtrip until it fires. A clamp now stops each fired ramp one Vsg under vdda, which removed the first (the reference edge does not move over the top 110 mV); the second still drifts the reference edge about 40 ns at ff_hot and costs a count step there (finding 2, three attempts in doc/failures.md, signoff/pending).
+     - The net was vtrip. Both comparator inputs are held once it fires. Result: the reference delay moves 44 to 63 ns over the signal sweep (vtc bench, every corner), against 0.2 us before, and the channel difference stays within 2.4 % of its best-fit line (a block bench of bias, tmux and vtc run outside the project and not committed; schematic). Block runs with an ideal buffer on each shared net in turn then found two more paths: the starving devices' drains ran into triode at the top of the span, so the precharge kicked ib_vtc by an amount that followed the input, and the signal comparator loads vtrip until it fires. A clamp now stops each fired ramp one Vsg under vdda, which removed the first (the reference edge does not move over the top 110 mV); the second still drifts the reference edge about 40 ns at ff_hot. On whole clocks that cost a count step (three attempts in doc/failures.md); on half clocks it costs none (finding 13).
    * - C6
      - The channel offset was 5.7 counts over 30 samples at tt.
      - high
      - Size the offset-setting devices for 3 counts.
-     - VTC, detector followers, sink mirror and gain pair resized. Whole path over 30 samples at tt (wake bench, doc/records/wake_mismatch_tt.txt): zero field 31.6 ± 2.6 counts, 10 mV 32.5 ± 2.4 (6.4 sigma under 48), 100 mV 84.7 ± 5.4 (6.9 sigma over 48).
+     - VTC, detector followers, sink mirror and gain pair resized, and on half clocks the followers once more to W40 L1. Whole path over 30 samples at tt (``make wake-mismatch``, doc/records/wake_mismatch_tt.txt, extracted VTC core): zero field 64.9 ± 5.1 LSB (6.08 sigma under 96), 10 mV 67.3 ± 5.0 LSB (5.70 sigma under 96), 100 mV 168.6 ± 10.5 LSB (6.92 sigma over 96).
    * - C7
      - The logic rail followed a parameter that a supply sweep did not move.
      - low
@@ -141,3 +141,74 @@ Review of the first circuits
      - medium
      - Redraw with wires.
      - bias, envdet, gain and tmux redrawn, each shown equal to its former netlist by netgen; vtc redrawn with the new comparator, its netlist shown equal to the hand netlist it was designed from.
+
+Review of the half-clock counter and the drawn blocks
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 13
+     - On whole clocks a reference edge that moves across a clock edge cancels a signal step of 1.1 to 1.4 clocks, so a step is lost at the fast end by the luck of the clock phase.
+     - high
+     - The logic samples each done line on both clock edges and counts half clocks: 31.25 ns LSB, preset 64, threshold 96 on the benches.
+     - Rows count_steps and count_steps_mismatch, with the smallest count increment printed. Result: 64 steps at every corner and supply and in all 8 samples. The smallest increment is 1 LSB at ff_hot and 2.0 V and in samples 1 and 6 there, 2 LSB at ff_hot and 1.6 V and in the other samples, 3 at tt at both supplies and at ss_cold and 1.6 V, and 4 at ss_cold and 2.0 V (CI run, extracted VTC core). With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps with a smallest increment of 1 LSB (``make duty``, doc/records/duty_ff_hot.txt).
+   * - 14
+     - With steps of ±2 a clamp on the present value wraps from 510 to 0 or from 1 to 511, and a done line stuck low runs the count to a false wake.
+     - medium
+     - The counter saturates on the sum; nothing is counted until both channels have armed; a frame in which either channel has not fired by clock 319 publishes the preset.
+     - Logic bench cases that step +2 from 510 and −2 from 1 and hold there, and each done line stuck high and stuck low, alone and together, with and without a field. Result: 0 failures, no wake in any stuck case. Copies of the logic that wrap instead of saturating, or publish the count of a frame in which a channel never fired, each fail 42 checks (copies run outside the project, not committed).
+   * - 15
+     - Once a block is drawn its benches simulate the extracted layout, so a circuit fault planted only in the schematic would be caught as an LVS mismatch and not by its row.
+     - medium
+     - A circuit fault in a drawn block patches the block's schematic and its layout script alike.
+     - The starving-body fault patches both the vtc schematic and layout/vtc.tcl, and fails model_vtc_gain (CI run). The bias block is not drawn yet (signoff/pending, bias_core), so the start-up fault still patches its schematic alone, which the benches simulate, and fails ref_settle (CI run).
+   * - 16
+     - A unit set by R alone would give R_x/R = 2.5 and a longest delay 8.6 % over the present one.
+     - low
+     - R and R_x are drawn from one unit, 7 and 19 of it.
+     - The bias schematic holds 7 core and 19 trip units of one res_high_po_0p35 of length 100 (xschem/bias.sch), and vtc_longest is 16.99 us (CI run). The drawn bias is not built yet (signoff/pending, bias_core).
+
+Review of the built specification
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - C9
+     - The lost count step is a coincidence of the quantisation, not a fault of the VTC.
+     - high
+     - Count both clock edges (finding 13).
+     - As finding 13.
+   * - C10
+     - The noise bench had no row, so CI never ran it.
+     - low
+     - Row noise_count: the front end's p-well noise from .noise times the delay gain measured in the same deck, over the LSB, at most 1 LSB rms.
+     - noise bench at every corner. Result: 0.27 LSB rms at tt (266 uV rms at a delay gain of 31.5 us/V), at most 0.31 LSB rms at ss_cold (CI run, schematic front end, an estimate from .noise).
+   * - C11
+     - The model found its slowest carrier phase at 3.0 us, the transistors at 0.
+     - medium
+     - The model bench fits the detector's rise by least squares and its start-up after the supply ramp from a deck of its own, and the model's phase sweep is compared with the transistors'.
+     - ``make model-phase`` (doc/records/model_phase_tt.txt) against ``make phase-sweep CORNER=tt``. Result: the cause was the detector's start-up, not its onset; the model now finds the slowest phase at 0 with wake set in 39.5 us, as the transistors do, with set times within 0.005 us of theirs (two attempts in doc/failures.md).
+   * - C12
+     - The 30-sample record at tt predated the ramp clamp and the drawn core.
+     - low
+     - Remake it on the present circuit, in LSB, with the distance of each case from 96 in standard deviations.
+     - ``make wake-mismatch`` (doc/records/wake_mismatch_tt.txt, tb/wake_mismatch.py). Result: first remade, the 10 mV case lay 4.92 sigma under 96; with the followers at W40 L1 it lies 5.70 sigma under, zero field 6.08 sigma under and 100 mV 6.92 sigma over (doc/failures.md, "Wake margin under 5 sigma on half clocks").
+   * - C13
+     - The trip level follows vdda while each ramp holds its charge, so a supply step between the two edges moves that frame's count.
+     - medium
+     - Measured and stated in the datasheet; referencing the trip to the ramp's own start is later work.
+     - ``make supply-step`` at tt (tb/supply_step.sp, doc/records/supply_step_tt.txt, 100 mV carrier). Result: −0.43 and −0.50 LSB/mV for steps of +20 and −20 mV, −0.38 and −0.64 LSB/mV for +50 and −50 mV.

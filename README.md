@@ -1,6 +1,6 @@
 # hulwake
 
-hulwake is a field-strength digitizer and wake-up detector for the 13.56 MHz listen path of an NFC chip in SKY130. The carrier from the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS gain stage and applied to the p-wells of two matched, body-driven current-starved VTC channels. The logic counts the 16 MHz clocks between the two channels' edges once every 20 us, publishes the count and raises `wake` when the count reaches a threshold on pins. The analog path draws 1.45 uA at 1.8 V and 27 C from a 1.6 to 2.0 V supply (wake bench at tt, VTC core extracted, other blocks schematic). The datasheet is [doc/datasheet.md](doc/datasheet.md).
+hulwake is a field-strength digitizer and wake-up detector for the 13.56 MHz listen path of an NFC chip in SKY130. The carrier from the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS gain stage and applied to the p-wells of two matched, body-driven current-starved VTC channels. The logic counts both edges of the 16 MHz clock between the two channels' edges once every 20 us, so the count's LSB is 31.25 ns, publishes the count and raises `wake` when the count reaches a threshold on pins. The analog path draws 1.45 uA at 1.8 V and 27 C from a 1.6 to 2.0 V supply (wake bench at tt, VTC core extracted, other blocks schematic). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  coil (bench)        +---------+ det_p  +------+ gain_p +-----+ body_sig +--------------+ sig_done
@@ -17,11 +17,11 @@ hulwake is a field-strength digitizer and wake-up detector for the 13.56 MHz lis
                                                                                +---------------------+
 ```
 
-The two channels start on the same edge. The signal p-well follows the gain stage's positive output and the reference p-well its negative output, so the time between the edges is odd in the field and zero without it, and the corner shifts of the absolute delay cancel. The counter starts each frame at 32 and counts up while only the signal edge has been seen and down while only the reference edge has been seen, so a zero field reads 32 and the benches use a threshold of 48.
+The two channels start on the same edge. The signal p-well follows the gain stage's positive output and the reference p-well its negative output, so the time between the edges is odd in the field and zero without it, and the corner shifts of the absolute delay cancel. Each done line is sampled on both clock edges. The counter starts each frame at 64 and adds one LSB for each half-clock sample in which only the signal edge has been seen and takes one off for each in which only the reference edge has been seen, so a zero field reads 64 and the benches use a threshold of 96. A frame in which either channel never fired publishes the preset.
 
 ## Results
 
-The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)). Each figure is the worst over the corners, supplies and samples that its row names, from the CI run of `signoff run` on signoff/hulwake.toml and signoff/vtc_core.toml at commit 9af17ac, with the bench that made it. The VTC core is the extracted layout (capacitance only) wherever a bench holds it; the other blocks are schematics with estimated wire loads, and the logic runs as RTL in Icarus through d_cosim. Rows not met stand in [signoff/pending](signoff/pending).
+The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)). Each figure is the worst over the corners, supplies and samples that its row names, from the CI run of `signoff run` on signoff/hulwake.toml and signoff/vtc_core.toml on a clean clone of commit f786664, with the bench that made it. Both configurations end SIGNOFF PASS. The VTC core is the extracted layout (capacitance only) wherever a bench holds it; the other blocks are schematics with estimated wire loads, and the logic runs as RTL in Icarus through d_cosim. Parts not built yet stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst figure | Where | Bench | From |
 |---|---|---|---|---|---|
@@ -31,29 +31,37 @@ The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)).
 | VTC longest delay | at most 18 us | 16.99 us | ss_cold, 1.6 V | vtc | extracted |
 | VTC deviation from the best-fit line | at most 8 % (stretch 4 %) | 2.92 % | ss_cold, 1.6 V | vtc | extracted |
 | Untrimmed DNL | at most 0.8 LSB | 0.20 LSB | ss_cold, 1.6 V | vtc | extracted |
-| Count steps over the 250 mV span | at least 64 | 63, not met | ff_hot, 2.0 V (64 at the other five points) | vtc | extracted |
-| Count steps over 8 mismatch samples | at least 64 | 60, not met | ff_hot, 2.0 V, sample 1 (five samples 64) | vtc | extracted |
+| Count steps over the 250 mV span | at least 64 | 64, smallest increment 1 LSB | every corner and supply (increment at ff_hot, 2.0 V) | vtc | extracted |
+| Count steps over 8 mismatch samples | at least 64 | 64, smallest increment 1 LSB | ff_hot, 2.0 V, every sample (increment in samples 1 and 6) | vtc | extracted |
 | Wake set, 100 mV peak, tt | at most 50 us | 39.50 us | tt, slowest carrier phase | wake | schematic, VTC extracted |
 | Wake clear, 10 mV peak, tt | clear over at least 60 us | 62 us | tt | wake | schematic, VTC extracted |
 | Wake set, every corner | at most 50 us | 39.50 us | every corner | wake | schematic, VTC extracted |
 | Wake clear, every corner | clear over at least 60 us | 62 us | every corner | wake | schematic, VTC extracted |
 | Wake set and clear over 8 mismatch samples | as above | 39.50 us, clear over 62 us | every sample | wake | schematic, VTC extracted |
-| Reference settling after a 10 us ramp | at most 50 us | 4.76 us | tt, 0 C | startup | schematic |
+| Reference settling after a 10 us ramp | at most 50 us | 4.75 us | ss_cold, 70 C | startup | schematic |
 | Model VTC gain against the transistors | within 5 % | 3.63 % | ff_hot (2.27 % ss_cold, 3.50 % tt) | model | model against extracted VTC |
 | Model VTC gain, delay per volt | at least 16 us/V | 21.3 us/V | ff_hot | model | model |
-| Logic bench around the model, failures | 0 | 0 | Icarus | logic | RTL and model |
+| Logic bench around the model, failures | 0 | 0 | Icarus, 45, 50 and 55 % duty | logic | RTL and model |
 | Unknown outputs after reset | 0 | 0 | Icarus | logic | RTL |
 | Flow violations | 0 | 0 | sky130hd | flow | routed logic |
-| Worst slack, slow corner, 5 % derate | at least 0 | 0.368 ns | slow Liberty | flow | routed logic |
-| Worst slack, fast corner, 5 % derate | at least 0 | 0.151 ns | fast Liberty | flow | routed logic |
-| Logic power at 16 MHz | reported | 107.2 uW | typical Liberty | flow | routed logic |
+| Worst slack, slow corner, 5 % derate | at least 0 | 0.501 ns | slow Liberty | flow | routed logic |
+| Worst slack, fast corner, 5 % derate | at least 0 | 0.116 ns | fast Liberty | flow | routed logic |
+| Logic power at 16 MHz | reported | 105.6 uW | typical Liberty | flow | routed logic |
 | No wake after leaving test mode from 250 mV | 0 | 0 | tt | mode_change | schematic, VTC extracted |
 | No valid in the two held frames | 0 | 0 | tt | mode_change | schematic, VTC extracted |
+| Front-end noise as a count (project row) | at most 1 LSB rms | 0.31 LSB rms | ss_cold | noise | schematic front end, estimate from .noise |
 | VTC core span alone, p-well bias 0 to 250 mV | at least 4 us | 5.48 us | ff_hot, 2.0 V | core (vtc_core) | extracted |
 
-The two count-steps rows are not met after three recorded attempts (doc/failures.md): the reference edge still drifts about 40 ns over the signal sweep at ff_hot through the shared trip level, and where it crosses a clock edge a step is lost. The logic's power is reported apart from the analog current.
+Counted on whole clocks, a reference edge that crossed a clock edge cancelled a signal step of 1.1 to 1.4 clocks at the fast corner, and the count read 63 steps at ff_hot and 2.0 V and 60 in the worst mismatch sample (three attempts on the circuit in doc/failures.md). Counted on both clock edges every corner, supply and sample reads 64. The logic's power is reported apart from the analog current.
 
-The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its extracted delays run 4.3 to 4.9 % over the schematic's (`signoff run signoff/vtc_core.toml`). Over 30 mismatch samples at tt the zero-field count is 31.6 ± 2.6, the 10 mV count 32.5 ± 2.4 and the 100 mV count 84.7 ± 5.4, 6.4 and 6.9 standard deviations from the threshold of 48 (doc/records/wake_mismatch_tt.txt, schematic, before the ramp clamp and the drawn core). The carrier start-phase sweeps at tt, ss_cold and ff_hot (VTC core extracted) find the slowest phase at a conversion start, where wake sets in 39.50 us (doc/records/phase_sweep_*.txt). At the crossings of the ranges (`make crossings`, doc/records/crossings.txt, VTC core extracted) every figure is met, with 64 count steps and a longest delay of 17.49 us. The model's records give the count against carrier amplitude (wake from 49.0 mV), the full linearity (64 steps, DNL 0.18 LSB) and the phase sweep (doc/records/model_*_tt.txt, parameters fitted at tt, VTC core extracted). The model finds its slowest phase at 3.0 us, with wake set in 36.5 us, where the transistors find 0 and 39.5 us: the model's detector answers a carrier that starts with a conversion inside that frame, and the transistors' does not.
+The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its extracted delays run 4.3 to 4.9 % over the schematic's (`signoff run signoff/vtc_core.toml`). The records outside CI are in doc/records, each made by the make target that its first line names:
+
+- Over 30 mismatch samples at tt the zero-field count is 64.9 ± 5.1 LSB, the 10 mV count 67.3 ± 5.0 LSB and the 100 mV count 168.6 ± 10.5 LSB, 6.08, 5.70 and 6.92 standard deviations from the threshold of 96 (`make wake-mismatch`, VTC core extracted).
+- With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps, with a smallest increment of 1 LSB (`make duty`, VTC core extracted).
+- A supply step between the two edges of a frame moves that frame's count by 0.38 to 0.64 LSB per mV at tt (`make supply-step`, VTC core extracted).
+- @PHASE@
+- @CROSSINGS@
+- The model gives the count against carrier amplitude (wake from 52.6 mV), the full linearity (64 steps, DNL 0.18 LSB, no missing code over 4097 levels) and the phase sweep, whose slowest phase and set time match the transistors' (`make model-records`, parameters fitted at tt, VTC core extracted).
 
 ## Tools
 
@@ -65,14 +73,17 @@ The project needs these on the path: `signoff` (the project's sign-off command),
 make            # netlists, the logic's d_cosim image, the whole-path bench at tt
 make test       # logic benches, measurement tests, then signoff run on every configuration
 make phase-sweep CORNER=tt   # carrier start-phase sweep, recorded in doc/records (outside CI)
+make wake-mismatch           # the wake bench over 30 mismatch samples at tt, with the counts' spread
+make duty                    # the vtc bench at ff_hot and 2.0 V with the clock at 45 % and 55 % duty
+make supply-step             # the count's supply sensitivity at tt
 make supply-table            # supply current against supply and temperature, recorded in doc/records
 make model-records           # count against amplitude, linearity and phase from the model, recorded
-make crossings  # benches at the crossings of the ranges, recorded in doc/records (outside CI)
+make crossings               # benches at the crossings of the ranges, recorded in doc/records (outside CI)
 make layout layout-drc layout-lvs   # the VTC core's GDS and its own DRC and LVS runs
 make plots PLOT_VTC="tt_1.6V=RUN/vtc_waves.txt ..."   # the datasheet's plots
 ```
 
-CI runs `.ci/run`, which checks the tools and calls `make test`.
+CI runs `.ci/run`, which installs make, patch, Python 3 and numpy where they are missing, checks the tools and calls `make test`. `SIM_FLAGS="-j 2"` on a record target shares the machine.
 
 ## Files
 

@@ -2,7 +2,7 @@
 
 hulwake measures the strength of the 13.56 MHz field on the listen path of an NFC chip and raises a wake flag when it is strong enough. It is built in SKY130 (sky130A) and runs from one 1.6 to 2.0 V supply over 0 to 70 C. The analog path draws 1.45 uA at 1.8 V and 27 C (wake bench at tt, VTC core extracted, other blocks schematic).
 
-The carrier at the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS differential stage and applied to the p-wells of two matched, body-driven current-starved delay channels. Once every 20 us both channels start on the same edge. The signal channel's p-well follows the positive gain output and the reference channel's the negative one, so the time between the two channels' edges grows with the field and is zero without it. The logic counts 16 MHz clocks between the edges, publishes the count and compares it with a threshold on pins.
+The carrier at the tuned coil is rectified by a MOS envelope detector, amplified by an open-loop PMOS differential stage and applied to the p-wells of two matched, body-driven current-starved delay channels. Once every 20 us both channels start on the same edge. The signal channel's p-well follows the positive gain output and the reference channel's the negative one, so the time between the two channels' edges grows with the field and is zero without it. The logic counts both edges of the 16 MHz clock between the two channels' edges, so the count's LSB is half a clock (31.25 ns), publishes the count and compares it with a threshold on pins.
 
 ```
  coil (bench)        +---------+ det_p  +------+ gain_p +-----+ body_sig +--------------+ sig_done
@@ -24,11 +24,11 @@ The carrier at the tuned coil is rectified by a MOS envelope detector, amplified
 | Block | Topology | Current budget |
 |---|---|---|
 | bias | beta multiplier (K = 8) in weak inversion with a cascoded PMOS mirror, giving a PTAT current of 50 nA units; a start-up injector that turns off once the loop runs; the trip level `vtrip` is vdda less a 200 nA copy of the bias current through a string of 19 core resistor units (2.11 MOhm) | 0.25 uA and 0.2 uA of trip current |
-| envdet | source-follower envelope detector in its own p-wells: a signal follower whose gate is AC-coupled to `rf_in` through about 1 pF and biased through high-po resistors, and a matched replica that sets `det_n`, both on 50 nA sinks with about 2 pF at the output | 0.15 uA |
-| gain | open-loop LVT PMOS differential pair (four 80 um² units a side, n-well on the tail) on high-po load resistors at a 125 mV common level, gain about 2.6 (110.5 mV out for 42.6 mV in, wake bench at tt, schematic) | 0.35 uA |
+| envdet | source-follower envelope detector in its own p-wells: a signal follower whose gate is AC-coupled to `rf_in` through about 1 pF and biased through high-po resistors, and a matched replica that sets `det_n`, both W40 L1 for matching and on 50 nA sinks with about 2 pF at the output | 0.15 uA |
+| gain | open-loop LVT PMOS differential pair (four 80 um² units a side, n-well on the tail) on high-po load resistors at a 125 mV common level, gain about 2.6 (104.4 mV out for 39.9 mV in, wake bench at tt, CI run, schematic) | 0.35 uA |
 | tmux | transmission-gate multiplexer: in listen mode the p-wells follow the gain outputs, in test mode the signal p-well takes `test_in` and the reference p-well is grounded | none |
 | vtc | two current-starved channels, each a 3.7 pF MIM timing capacitor precharged to vdda and discharged by two body-driven and three weak nfet units (W4 L8) mirrored from `ib_vtc`; a two-stage comparator (NMOS pair on a 10 nA current-source load, LVT PMOS second stage) against `vtrip`, both inputs held once it fires, inner nodes cleared by `vtc_reset`, and a clamp that stops the ramp one Vsg under vdda once it has fired | 0.5 uA |
-| logic | frame sequencer, two-flop synchronisers, a 9-bit up/down counter preset to 32, threshold compare | reported apart |
+| logic | frame sequencer, two-flop synchronisers on both clock edges for each done line, a 9-bit up/down counter of half clocks preset to 64 and saturating at 0 and 511, threshold compare | reported apart |
 
 ## Ports
 
@@ -39,22 +39,24 @@ The carrier at the tuned coil is rectified by a MOS envelope detector, amplified
 | rf_in | in | analog | carrier from the tuned coil, 10 to 100 mV peak specified |
 | test_in | in | analog | tester level from a pad, 0 to 250 mV |
 | test_mode | in | logic | 1 admits `test_in` to the VTC |
-| clk | in | logic | 16 MHz |
+| clk | in | logic | 16 MHz, 45 to 55 % duty; both edges are counted |
 | rst_n | in | logic | asynchronous assert, synchronous release |
 | threshold[8:0] | in | logic | static wake threshold count |
-| count[8:0] | out | logic | last frame's count |
+| count[8:0] | out | logic | last frame's count, LSB 31.25 ns, zero field 64 |
 | wake | out | logic | count at or over threshold, updated each frame |
 | valid | out | logic | one-clock strobe when the count updates |
 
 ## Operation
 
-A frame is 320 clocks (20 us). `vtc_reset` is high for the first 8 clocks (0.5 us), which precharges both timing capacitors and clears the comparators. When it falls both ramps start. Each channel's done line rises when its ramp crosses `vtrip`. A channel is armed only after its synchronised done line has been seen low from clock 11, and the counter, preset to 32, counts up while only the signal edge has been seen and down while only the reference edge has been seen. At the end of the frame the count is published with a `valid` strobe and `wake` is set when the count is at or over the threshold. A zero field reads 32; the benches use a threshold of 48.
+A frame is 320 clocks (20 us). `vtc_reset` is high for the first 8 clocks (0.5 us), which precharges both timing capacitors and clears the comparators. When it falls both ramps start. Each channel's done line rises when its ramp crosses `vtrip`. Each done line is sampled on both clock edges by two synchronisers of two flops each, and the falling-edge copy is retimed on the rising edge. A channel is armed only after its done line has been seen low in a sample used from clock 11, and its edge is the next high sample of either copy. Once both channels have armed, the counter, preset to 64, adds one LSB for each half-clock sample in which only the signal edge has been seen and takes one off for each in which only the reference edge has been seen, so it moves by 0, ±1 or ±2 a clock and saturates at 0 and 511. At the end of the frame the count is published with a `valid` strobe and `wake` is set when the count is at or over the threshold. A frame in which either channel has not fired by clock 319 publishes the preset, so a done line stuck high or low reads as no field. A zero field reads 64. The threshold is written as 64 plus the wanted field count in LSB, and the benches use 96.
+
+The clock's duty sets the two half-clock LSBs, 28 to 34 ns from 45 to 55 % duty. The benches run a 50 % clock with 2 ns edges. At 45 % and 55 % the vtc bench at ff_hot and 2.0 V, where the steps are smallest, still reads 64 count steps, with a smallest count increment of 1 LSB (`make duty`, doc/records/duty_ff_hot.txt, extracted VTC core).
 
 In test mode (`test_mode` high) the signal p-well takes the tester level from `test_in` and the reference p-well is grounded, so the VTC can be characterised from the pad. A change of `test_mode` clears `wake`, and the two frames after it publish nothing.
 
 ## Results
 
-Every row of the specification, with its limit, its worst figure over the corners and supplies it names, where that figure was found, and what it comes from. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.6 V, 0 C) and ff_hot (ff devices, low R and C, 2.0 V, 70 C); the VTC rows run at 1.6 and 2.0 V at each. Wherever a bench holds the VTC, it is the extracted layout of the core (capacitance only); the other blocks are schematics with estimated wire loads. The logic runs as RTL in Icarus through d_cosim. The figures are those of the CI run of `signoff run` on both configurations (signoff/hulwake.toml and signoff/vtc_core.toml) at commit 9af17ac, which ends SIGNOFF OPEN for hulwake, with only the two count-steps rows failing, and SIGNOFF PASS for vtc_core.
+Every row of the specification, with its limit, its worst figure over the corners and supplies it names, where that figure was found, and what it comes from. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.6 V, 0 C) and ff_hot (ff devices, low R and C, 2.0 V, 70 C); the VTC rows run at 1.6 and 2.0 V at each. Wherever a bench holds the VTC, it is the extracted layout of the core (capacitance only); the other blocks are schematics with estimated wire loads. The logic runs as RTL in Icarus through d_cosim. The figures are those of the CI run of `signoff run` on both configurations (signoff/hulwake.toml and signoff/vtc_core.toml) on a clean clone of commit f786664, which ends SIGNOFF PASS for both.
 
 | Row | Limit | Worst figure | Where | Bench | From |
 |---|---|---|---|---|---|
@@ -64,25 +66,28 @@ Every row of the specification, with its limit, its worst figure over the corner
 | VTC longest delay | at most 18 us | 16.99 us | ss_cold, 1.6 V | vtc | extracted |
 | VTC deviation from the best-fit line | at most 8 % (stretch 4 %) | 2.92 % | ss_cold, 1.6 V | vtc | extracted |
 | Untrimmed DNL | at most 0.8 LSB | 0.20 LSB | ss_cold, 1.6 V | vtc | extracted |
-| Count steps over the 250 mV span | at least 64 | 63, not met | ff_hot, 2.0 V (64 at the other five points) | vtc | extracted |
-| Count steps over 8 mismatch samples | at least 64 | 60, not met | ff_hot, 2.0 V, sample 1 (five samples 64) | vtc | extracted |
+| Count steps over the 250 mV span | at least 64 | 64, smallest increment 1 LSB | every corner and supply (increment at ff_hot, 2.0 V) | vtc | extracted |
+| Count steps over 8 mismatch samples | at least 64 | 64, smallest increment 1 LSB | ff_hot, 2.0 V, every sample (increment in samples 1 and 6) | vtc | extracted |
 | Wake set, 100 mV peak, tt | at most 50 us | 39.50 us | tt, slowest carrier phase | wake | schematic, VTC extracted |
 | Wake clear, 10 mV peak, tt | clear over at least 60 us | 62 us | tt | wake | schematic, VTC extracted |
 | Wake set, every corner | at most 50 us | 39.50 us | every corner | wake | schematic, VTC extracted |
 | Wake clear, every corner | clear over at least 60 us | 62 us | every corner | wake | schematic, VTC extracted |
 | Wake set and clear over 8 mismatch samples | as above | 39.50 us, clear over 62 us | every sample | wake | schematic, VTC extracted |
-| Reference settling after a 10 us ramp | at most 50 us | 4.76 us | tt, 0 C | startup | schematic |
+| Reference settling after a 10 us ramp | at most 50 us | 4.75 us | ss_cold, 70 C | startup | schematic |
 | Model VTC gain against the transistors | within 5 % | 3.63 % | ff_hot (2.27 % ss_cold, 3.50 % tt) | model | model against extracted VTC |
 | Model VTC gain, delay per volt | at least 16 us/V | 21.3 us/V | ff_hot | model | model |
-| Logic bench around the model, failures | 0 | 0 | Icarus | logic | RTL and model |
+| Logic bench around the model, failures | 0 | 0 | Icarus, 45, 50 and 55 % duty | logic | RTL and model |
 | Unknown outputs after reset | 0 | 0 | Icarus | logic | RTL |
 | Flow violations | 0 | 0 | sky130hd | flow | routed logic |
-| Worst slack, slow corner, 5 % derate | at least 0 | 0.368 ns | slow Liberty | flow | routed logic |
-| Worst slack, fast corner, 5 % derate | at least 0 | 0.151 ns | fast Liberty | flow | routed logic |
-| Logic power at 16 MHz | reported | 107.2 uW | typical Liberty | flow | routed logic |
+| Worst slack, slow corner, 5 % derate | at least 0 | 0.501 ns | slow Liberty | flow | routed logic |
+| Worst slack, fast corner, 5 % derate | at least 0 | 0.116 ns | fast Liberty | flow | routed logic |
+| Logic power at 16 MHz | reported | 105.6 uW | typical Liberty | flow | routed logic |
 | No wake after leaving test mode from 250 mV | 0 | 0 | tt | mode_change | schematic, VTC extracted |
 | No valid in the two held frames | 0 | 0 | tt | mode_change | schematic, VTC extracted |
+| Front-end noise as a count (project row) | at most 1 LSB rms | 0.31 LSB rms | ss_cold | noise | schematic front end, estimate from .noise |
 | VTC core span alone, p-well bias 0 to 250 mV | at least 4 us | 5.48 us | ff_hot, 2.0 V | core (vtc_core) | extracted |
+
+The largest count of the vtc bench is 385, in test mode at 250 mV and ss_cold and 1.6 V, under the hold at 511. At tt the wake bench reads 164 and 168 in the full frames of the 100 mV carrier, 64 with no field and 65 to 66 with the 10 mV carrier, against the threshold of 96.
 
 The benches were also run once at the crossings of the ranges: ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, and ff devices with high R and C (`make crossings`, doc/records/crossings.txt, extracted VTC core). Every row's figure is met there: the reference settles within 5.25 us, the supply stays at or under 1.80 uA, wake sets in 39.50 us and stays clear over 62 us, the count steps read 64 and the longest delay is 17.49 us (ff devices with high R and C).
 
@@ -96,7 +101,7 @@ The signal channel's delay against the tester level at each corner and supply, f
 
 ![Count against carrier amplitude](count_amplitude.png)
 
-The count that the real-number model reads after four frames at each amplitude, with its parameters fitted at tt on the transistors, VTC core extracted (`make model-amplitude`, doc/records/model_amplitude_tt.txt). The count stays at 33 up to about 10 mV, reaches the threshold of 48 at 49.0 mV and saturates at 151 from about 400 mV, where the detector output is clipped by the gain stage. A 10 mV carrier reads 33 and a 100 mV carrier 84.
+The count that the real-number model reads after four frames at each amplitude, with its parameters fitted at tt on the transistors, VTC core extracted (`make model-amplitude`, doc/records/model_amplitude_tt.txt). The count stays at 65 up to about 11 mV, reaches the threshold of 96 at 52.6 mV and saturates at 302 from about 500 mV, where the detector output is clipped by the gain stage. A 10 mV carrier reads 65 and a 100 mV carrier 159. Over the 65 test-mode inputs the model reads 64 steps with a DNL of 0.18 LSB, and over 4097 levels it gives 239 codes with none missing (`make model-linearity`, doc/records/model_linearity_tt.txt).
 
 ## Supply current
 
@@ -106,7 +111,15 @@ The analog current averaged over the whole wake bench (carrier on and off), at t
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise of the clocked path is an estimate. A `.noise` analysis of the front end at rest, with the ramps held in their precharge, gives 269 uV rms at tt, 258 uV of it below 100 kHz, at the p-well inputs, differential, from 10 Hz to 100 MHz (`signoff sim signoff/hulwake.toml noise`, schematic front end). With the VTC gain of about 29 us/V at tt (model bench) that is about 0.13 of one 16 MHz count, rms. The VTC's own noise is estimated by hand: the kT/C noise of a 3.7 pF timing capacitor is 33 uV, 1.2 ns on a ramp of about 27 mV/us at tt, and the starving current's shot noise over a 10 us ramp adds under 5 uV. These are small beside the quantisation of one count (62.5 ns) and the channel offset (2.6 counts, one standard deviation over 30 mismatch samples at tt).
+ngspice has no periodic noise analysis, so the noise of the clocked path is an estimate. A `.noise` analysis of the front end at rest, with the ramps held in their precharge, gives 266 uV rms at tt, 254 uV of it below 100 kHz, at the p-well inputs, differential, from 10 Hz to 100 MHz. The same deck measures the signal channel's delay gain about the zero-field p-well level, 31.5 us/V at tt, and the product is a count noise of 0.27 LSB rms at tt and at most 0.31 LSB rms at ss_cold (project row noise_count, at most 1 LSB rms, CI run, schematic front end). The VTC's own noise is estimated by hand: the kT/C noise of a 3.7 pF timing capacitor is 33 uV, 1.2 ns on a ramp of about 27 mV/us at tt, and the starving current's shot noise over a 10 us ramp adds under 5 uV. These are small beside one LSB (31.25 ns) and the channel offset.
+
+## Channel offset
+
+Over 30 mismatch samples at tt the zero-field count is 64.9 ± 5.1 LSB, the 10 mV count 67.3 ± 5.0 LSB and the 100 mV count 168.6 ± 10.5 LSB, so the threshold of 96 sits 6.08, 5.70 and 6.92 standard deviations from them (`make wake-mismatch`, doc/records/wake_mismatch_tt.txt, VTC core extracted, other blocks schematic). The detector followers (W40 L1) give most of the front end's share.
+
+## Supply sensitivity
+
+The trip level follows vdda while each ramp holds its own charge, so a supply step that falls between the two channels' edges moves that frame's count. With a 100 mV carrier at tt, steps of +20 and −20 mV placed 8.5 us after the release, between the signal edge at 8.0 us and the reference edge at 10.8 to 12.3 us, move the count by −0.43 and −0.50 LSB/mV, and steps of +50 and −50 mV by −0.38 and −0.64 LSB/mV (`make supply-step`, tb/supply_step.sp, doc/records/supply_step_tt.txt, VTC core extracted). A supply that moves by 1 mV inside a conversion therefore moves that count by about half an LSB. A steady supply change does not move the count: the frame after each step, converting entirely at the new supply, reads 169 as the frames before it do. Referencing the trip level to each ramp's own start would remove this, and is later work.
 
 ## Layout
 
@@ -116,12 +129,8 @@ The VTC core (both channels) is drawn by one Magic Tcl script (layout/vtc.tcl) w
 
 ## Logic
 
-The logic is reported apart from the analog current. The kit's stock OpenROAD flow on sky130hd (`bash flow/run.sh`) gives 0 routing and DRC violations, a worst slack of 0.368 ns at the slow and 0.151 ns at the fast Liberty corner with a 5 % derate, and 107.2 uW at 16 MHz at the typical corner with an input activity of 0.1 per clock.
+The logic is reported apart from the analog current. The kit's stock OpenROAD flow on sky130hd (`bash flow/run.sh`) gives 0 routing and DRC violations, a worst slack of 0.501 ns at the slow and 0.116 ns at the fast Liberty corner with a 5 % derate, and 105.6 uW at 16 MHz at the typical corner with an input activity of 0.1 per clock (CI run). The paths from the falling to the rising clock edge, the retiming of the falling-edge synchronisers, carry the 5 % duty allowance as extra setup uncertainty, and their worst slack is 26.9 ns at the slow corner.
 
 ## Open items
 
-Two rows of the specification are not met, and stand in signoff/pending with their best figures after three recorded attempts (the design failures notes, "A count step lost at ff_hot").
-
-- Count steps: 63 at ff_hot and 2.0 V, and 60 in the worst of 8 mismatch samples there. The reference edge still drifts about 40 ns over the signal sweep at ff_hot, because the signal comparator loads the shared trip level until it fires, and at the fast end an input step moves the signal edge only 1.2 to 1.4 clocks. Where the reference edge crosses a clock edge, or settles within a nanosecond of one, a step is lost. The DNL of the unquantised delay is at most 0.20 LSB, so the loss is in the quantisation and not in the transfer curve.
-
-Only the VTC core is drawn; the other blocks are simulated as schematics with estimated wire loads.
+Every row of the specification is met. The bias block, the test multiplexer, the envelope detector and the gain stage are not drawn yet. They are simulated as schematics with estimated wire loads, and their own configurations, each one locked row on its block alone, stand in signoff/pending as blocks not yet drawn.

@@ -84,7 +84,7 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Seen: the model's phase sweep found the slowest start at 3.0 us after a conversion start, with wake set in 36.5 us, while the transistor sweeps at tt, ss_cold and ff_hot found it at 0, a carrier that starts with a conversion, with 39.5 us (`make model-phase`, parameters fitted at tt, VTC core extracted; `make phase-sweep`).
 - Cause: not the model's onset law. The wake bench's first carrier frame starts 20.8 us after the supply ramp, and the detector followers' gate bias, which comes up through megaohm resistors, is only on at about 29 us at tt (44 us at ss_cold). In that frame the transistors' detector difference is 8.3 mV 4 us after the carrier starts, against 34.5 mV once settled (copies of the wake deck saving the inner nodes, run outside the project and not committed; schematic detector). The model's detector was settled from the start.
 - Attempt 1: the detector's rise time constant fitted by least squares over the whole 100 mV rise (1.63 us at tt, against 1.46 us from its 63 % crossing), and the carrier fed through the coil's own build-up (2Q/ω, 0.47 us). The model's slowest phase moved to 2.25 us, set in 37.25 us, and its first-frame counts matched the transistors' with the carrier in a settled frame (118 and 87 at 0 and 3 us, against 117 and 87). Kept.
-- Attempt 2: a start-up deck in the model bench puts a 100 mV carrier on four copies of bias, detector and gain at 15, 20, 25 and 30 us after the supply ramp, and the model's hold-capacitor rate follows a fitted logistic turn-on (on at 28.9 us, width 2.5 us at tt). The model now finds the slowest phase at 0, set in 39.5 us, as the transistors do, with set times within 0.005 us of theirs at every phase of the tt sweep and first-frame counts within 4 LSB (`make model-phase`, doc/records/model_phase_tt.txt). Kept, and the record was made again on the resized followers below, with the same result and first-frame counts within 3 LSB.
+- Attempt 2: a start-up deck in the model bench puts a 100 mV carrier on four copies of bias, detector and gain at 15, 20, 25 and 30 us after the supply ramp, and the model's hold-capacitor rate follows a fitted logistic turn-on (on at 28.9 us, width 2.5 us at tt). The model now finds the slowest phase at 0, set in 39.5 us, as the transistors do, with set times within 0.005 us of theirs at every phase of the tt sweep and first-frame counts within 3 LSB (`make model-phase`, doc/records/model_phase_tt.txt). Kept. The record was made again on the resized followers below, with the same slowest phase and set time and first-frame counts again within 3 LSB.
 - In settled operation, with the carrier from frame 5, the model finds the slowest phase at 1.75 us, set in 37.75 us, with the followers at W40 L1 (same record, remade after the resizing below; at W20 L1 it was 2.25 us and 37.25 us).
 
 ## Logic bench edges on a sampling edge

@@ -60,7 +60,7 @@ The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and K
 - With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps, with a smallest increment of 1 LSB (`make duty`, VTC core extracted).
 - A supply step between the two edges of a frame moves that frame's count by 0.38 to 0.64 LSB per mV at tt (`make supply-step`, VTC core extracted).
 - @PHASE@
-- @CROSSINGS@
+- At the crossings of the ranges (ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, ff devices with high R and C) every figure is met, with 64 count steps and a longest delay of 17.49 us (`make crossings`, VTC core extracted).
 - The model gives the count against carrier amplitude (wake from 52.6 mV), the full linearity (64 steps, DNL 0.18 LSB, no missing code over 4097 levels) and the phase sweep, whose slowest phase and set time match the transistors' (`make model-records`, parameters fitted at tt, VTC core extracted).
 
 ## Tools

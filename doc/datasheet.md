@@ -89,13 +89,13 @@ Every row of the specification, with its limit, its worst figure over the corner
 
 The largest count of the vtc bench is 385, in test mode at 250 mV and ss_cold and 1.6 V, under the hold at 511. At tt the wake bench reads 164 and 168 in the full frames of the 100 mV carrier, 64 with no field and 65 to 66 with the 10 mV carrier, against the threshold of 96.
 
-The benches were also run once at the crossings of the ranges: ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, and ff devices with high R and C (`make crossings`, doc/records/crossings.txt, extracted VTC core). Every row's figure is met there: the reference settles within 5.25 us, the supply stays at or under 1.80 uA, wake sets in 39.50 us and stays clear over 62 us, the count steps read 64 and the longest delay is 17.49 us (ff devices with high R and C).
+The benches were also run once at the crossings of the ranges: ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, and ff devices with high R and C (`make crossings`, doc/records/crossings.txt, extracted VTC core, half clocks). Every row's figure is met there: the reference settles within 5.25 us, the supply stays at or under 1.80 uA, wake sets in 39.50 us and stays clear over 62 us, the count steps read 64 with a smallest increment of 2 LSB or more, and the longest delay is 17.49 us (ff devices with high R and C).
 
 ## VTC delay against input
 
 ![VTC delay against test input](vtc_delay.png)
 
-The signal channel's delay against the tester level at each corner and supply, from the vtc bench (65 levels in one transient). The delay falls almost linearly with the input, by 41 us/V at ss_cold, 31 us/V at tt and 22 us/V at ff_hot (the transistors' figure that the model bench prints, extracted core). The longest delay is 16.99 us at ss_cold and 1.6 V, the least span 5.40 us at ff_hot and 2.0 V, the deviation from the best-fit line at most 2.92 % and the DNL at most 0.20 LSB (`signoff sim signoff/hulwake.toml vtc --samples 0`, extracted core).
+The signal channel's delay against the tester level at each corner and supply, from the vtc bench (65 levels in one transient). The delay falls almost linearly with the input, by 41 us/V at ss_cold, 31 us/V at tt and 22 us/V at ff_hot (the transistors' figure that the model bench prints, extracted core). The longest delay is 16.99 us at ss_cold and 1.6 V, the least span 5.40 us at ff_hot and 2.0 V, the deviation from the best-fit line at most 2.92 % and the DNL at most 0.20 LSB (vtc bench of the CI run, extracted core, drawn by `make plots`). On half clocks the count runs from 64 or 65 at zero input to between 236 (ff_hot, 2.0 V) and 385 (ss_cold, 1.6 V) at 250 mV.
 
 ## Count against carrier amplitude
 

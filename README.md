@@ -65,7 +65,7 @@ The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and K
 
 ## Tools
 
-The project needs these on the path: `signoff` (the project's sign-off command), ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Magic (the VTC core's GDS), Python 3 and GNU make, with the sky130A kit under `$PDK_ROOT`. The core's own DRC and LVS targets also use KLayout and netgen, and `make plots` uses rsvg-convert. `signoff run` ends with one verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
+The project needs these on the path: `signoff` (the project's sign-off command), ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Magic (the VTC core's GDS), Python 3 with numpy, GNU make and patch, with the sky130A kit under `$PDK_ROOT`. The core's own DRC and LVS targets also use KLayout and netgen, and `make plots` uses rsvg-convert. `signoff run` ends with one verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
 
 ## Use
 

@@ -39,7 +39,7 @@ Plan review
      - A carrier that starts 1 us after a conversion start is caught by that frame, so the bench missed the slowest phase.
      - medium
      - The wake bench uses the slowest phase of a recorded sweep.
-     - ``make phase-sweep`` at tt, ss_cold and ff_hot, 21 phases each (doc/records/phase_sweep_*.txt, extracted VTC core, half clocks). Result: the wake bench's first carrier frame starts 20.8 us after the supply ramp, while the detector's gate bias is still coming up, so a carrier that starts with that conversion is read only in part and the slowest phase is 0, set in 39.50 us, at tt and ss_cold; at ff_hot a start 50 ns before a conversion is 0.05 us slower (39.55 us). The wake deck uses phase 0. The first sweep, on the first detector, found 3.1 us and 36.4 us.
+     - ``make phase-sweep`` at tt, ss_cold and ff_hot, 21 phases each (doc/records/phase_sweep_*.txt, extracted VTC core, half clocks). Result: the wake bench's first carrier frame starts 20.8 us after the supply ramp, while the detector's gate bias is still coming up, so a carrier that starts with that conversion is read only in part and the slowest phase is 0, set in 39.50 us, at tt and ss_cold. At ff_hot the detector is faster and a start up to 0.35 us before a conversion is not read by it, so the slowest start found there lies 0.35 us before a conversion, set in 39.85 us (doc/records/phase_sweep_ff_hot_edge.txt). The wake deck uses phase 0, the slowest at tt and ss_cold, and the ff_hot case stays a recorded run. The first sweep, on the first detector, found 3.1 us and 36.4 us.
    * - 6
      - A 100 mV carrier steers the pair only 56 to 71 %, so 100 mV does not reach 64 counts.
      - none

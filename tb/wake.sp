@@ -16,7 +16,9 @@ hulwake whole path from the coil: 100 mV carrier, field off, 10 mV carrier, logi
 
 * CARRIER SCHEDULE
 * phase: start of each carrier after its frame's conversion start, the
-* slowest of the recorded sweeps at tt, ss_cold and ff_hot. The 100 mV
+* slowest of the recorded sweeps at tt and ss_cold. At ff_hot a start 0.35
+* us before a conversion start is 0.35 us slower, and no single phase is the
+* slowest at every corner, so the recorded sweeps carry that case. The 100 mV
 * carrier starts in frame 1, 20.8 us after the supply ramp, while the
 * detector's gate bias is still rising through its megaohm resistors, so
 * its first frame reads little and the slowest phase is 0. This power-up

@@ -59,7 +59,7 @@ The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and K
 - Over 30 mismatch samples at tt the zero-field count is 64.9 ± 5.1 LSB, the 10 mV count 67.3 ± 5.0 LSB and the 100 mV count 168.6 ± 10.5 LSB, 6.08, 5.70 and 6.92 standard deviations from the threshold of 96 (`make wake-mismatch`, VTC core extracted).
 - With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps, with a smallest increment of 1 LSB (`make duty`, VTC core extracted).
 - A supply step between the two edges of a frame moves that frame's count by 0.38 to 0.64 LSB per mV at tt (`make supply-step`, VTC core extracted).
-- @PHASE@
+- The carrier start-phase sweeps find the slowest phase at a conversion start at tt and ss_cold, with wake set in 39.50 us, which the wake bench uses, and 0.35 us before a conversion start at ff_hot, with wake set in 39.85 us (`make phase-sweep`, VTC core extracted). In the wake bench the carrier comes 20.8 us after the supply ramp, while the detector's bias is still coming up, which is slower than settled operation.
 - At the crossings of the ranges (ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, ff devices with high R and C) every figure is met, with 64 count steps and a longest delay of 17.49 us (`make crossings`, VTC core extracted).
 - The model gives the count against carrier amplitude (wake from 52.6 mV), the full linearity (64 steps, DNL 0.18 LSB, no missing code over 4097 levels) and the phase sweep, whose slowest phase and set time match the transistors' (`make model-records`, parameters fitted at tt, VTC core extracted).
 

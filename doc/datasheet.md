@@ -89,6 +89,8 @@ Every row of the specification, with its limit, its worst figure over the corner
 
 The largest count of the vtc bench is 385, in test mode at 250 mV and ss_cold and 1.6 V, under the hold at 511. At tt the wake bench reads 164 and 168 in the full frames of the 100 mV carrier, 64 with no field and 65 to 66 with the 10 mV carrier, against the threshold of 96.
 
+The wake rows are judged with the 100 mV carrier starting at a conversion start in the bench's first frame, 20.8 us after the supply ramp while the detector's bias is still coming up, which is the slowest start at tt and ss_cold. At ff_hot the slowest start found lies 0.35 us before a conversion start, with wake set in 39.85 us (`make phase-sweep`, doc/records/phase_sweep_ff_hot_edge.txt, VTC core extracted). With the detector settled the model finds wake set within 37.75 us at every start phase (doc/records/model_phase_tt.txt).
+
 The benches were also run once at the crossings of the ranges: ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, and ff devices with high R and C (`make crossings`, doc/records/crossings.txt, extracted VTC core, half clocks). Every row's figure is met there: the reference settles within 5.25 us, the supply stays at or under 1.80 uA, wake sets in 39.50 us and stays clear over 62 us, the count steps read 64 with a smallest increment of 2 LSB or more, and the longest delay is 17.49 us (ff devices with high R and C).
 
 ## VTC delay against input

@@ -27,4 +27,4 @@ The span at tt is 7.44 us at 1.6 V and 7.17 us at 2.0 V, 56 % of the zero-input 
 
 The wake latency depends on where the carrier starts within a frame. A carrier that starts early in a conversion is read in part by that frame, and the slowest case is the one whose partial frame stays under the threshold, so the set waits for the next whole frame. `make phase-sweep` finds that case at each corner (doc/records/phase_sweep_*.txt, VTC core extracted, other blocks schematic).
 
-In the wake bench the 100 mV carrier starts in frame 1, 20.8 us after the supply ramp. The detector followers' gate bias comes up through megaohm resistors and is only on at about 29 us at tt and 44 us at ss_cold, so a carrier that starts with the frame 1 conversion reads only 79 at tt against the threshold of 96, and the slowest phase is 0, with wake set in 39.50 us. We keep that power-up case in the wake bench because it is slower than settled operation. With the detector settled the model finds the slowest phase at 1.75 us and wake set in 37.75 us (`make model-phase`, doc/records/model_phase_tt.txt). A start just before a conversion is taken by that conversion at tt and ss_cold and gives wake in about 19.6 us.
+In the wake bench the 100 mV carrier starts in frame 1, 20.8 us after the supply ramp. The detector followers' gate bias comes up through megaohm resistors and is only on at about 29 us at tt and 44 us at ss_cold, so a carrier that starts with the frame 1 conversion reads only 79 at tt against the threshold of 96, and the slowest phase is 0, with wake set in 39.50 us. We keep that power-up case in the wake bench because it is slower than settled operation. With the detector settled the model finds the slowest phase at 1.75 us and wake set in 37.75 us (`make model-phase`, doc/records/model_phase_tt.txt). A start just before a conversion is taken by that conversion at tt and ss_cold and gives wake in about 19.6 us. At ff_hot the followers come up sooner and a start up to 0.35 us before a conversion is missed by it, so the slowest start there lies 0.35 us before a conversion, with wake set in 39.85 us (`make phase-sweep CORNER=ff_hot PHASE_TAG=_edge`, doc/records/phase_sweep_ff_hot_edge.txt). No single phase is the slowest at every corner, so the wake bench keeps phase 0 and the ff_hot case is recorded, 10.15 us inside the 50 us limit.

@@ -24,8 +24,8 @@ $(COSIM_VVP): $(RTL_DIR)/hulwake_cosim.sv $(LOGIC_SOURCES) | $(RTL_BUILD_DIR)
 
 # LOGIC BENCHES
 
-$(RTL_BUILD_DIR)/%_tb.vvp: $(LOGIC_TB_DIR)/%_tb.sv $(LOGIC_TB_DIR)/vtc_model.sv $(LOGIC_SOURCES) | $(RTL_BUILD_DIR)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s $*_tb -o $@ $^
+$(RTL_BUILD_DIR)/%_tb.vvp: $(LOGIC_TB_DIR)/%_tb.sv $(LOGIC_TB_DIR)/vtc_model.sv $(LOGIC_SOURCES) $(LOGIC_TB_DIR)/half_clock_reference.svh | $(RTL_BUILD_DIR)
+	$(IVERILOG) $(IVERILOG_FLAGS) -I $(LOGIC_TB_DIR) -s $*_tb -o $@ $(filter-out %.svh,$^)
 
 # Every bench runs even when an earlier one fails, and the target fails if any did.
 logic-test: $(LOGIC_VVPS)

@@ -4,7 +4,7 @@ cd "$(dirname "$0")/../.."
 out=${SIGNOFF_DIR:-build/rtl}
 mkdir -p "$out"
 
-if ! iverilog -g2012 -Wall -s logic_tb -o "$out/logic_tb.vvp" \
+if ! iverilog -g2012 -Wall -I tb/logic -s logic_tb -o "$out/logic_tb.vvp" \
   tb/logic/logic_tb.sv model/hulwake_vtc_channel.sv rtl/hulwake_logic.sv; then
   echo "logic.sh: the logic bench did not compile" >&2
   exit 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before the first circuits and again after each change of the architecture, and the circuits were read and simulated twice more. Each finding below has the test or run that covers it and its present result. Results name the run that made them. "CI run" is `.ci/run` on a clean clone of commit f786664, in which both configurations end SIGNOFF PASS. The vtc cell in every bench of signoff/hulwake.toml is the extracted core, and the other blocks are schematics with estimated wire loads.
+The plan was read by reviewers who had no part in it, before the first circuits and again after each change of the architecture, and the circuits were read and simulated twice more. Each finding below has the test or run that covers it and its present result. Results name the run that made them. "CI run" is `.ci/run` on a clean clone of commit f786664, in which both configurations end SIGNOFF PASS; the run at 94fd178 gives the same figures. The vtc cell in every bench of signoff/hulwake.toml is the extracted core, and the other blocks are schematics with estimated wire loads.
 
 Plan review
 -----------

@@ -21,7 +21,7 @@ The two channels start on the same edge. The signal p-well follows the gain stag
 
 ## Results
 
-The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)). Each figure is the worst over the corners, supplies and samples that its row names, from the CI run of `signoff run` on signoff/hulwake.toml and signoff/vtc_core.toml on a clean clone of commit f786664, with the bench that made it. Both configurations end SIGNOFF PASS. The VTC core is the extracted layout (capacitance only) wherever a bench holds it; the other blocks are schematics with estimated wire loads, and the logic runs as RTL in Icarus through d_cosim. Parts not built yet stand in [signoff/pending](signoff/pending).
+The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)). Each figure is the worst over the corners, supplies and samples that its row names, from the CI run of `signoff run` on signoff/hulwake.toml and signoff/vtc_core.toml on a clean clone of commit f786664, with the bench that made it. Both configurations end SIGNOFF PASS, and the CI run at commit 94fd178 gives the same figures. The VTC core is the extracted layout (capacitance only) wherever a bench holds it; the other blocks are schematics with estimated wire loads, and the logic runs as RTL in Icarus through d_cosim. Parts not built yet stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst figure | Where | Bench | From |
 |---|---|---|---|---|---|

@@ -53,3 +53,12 @@ function automatic int reference_count(input real sig_rise_ns, input real sig_cl
     total -= sig_fired - ((ref_fired > start) ? ref_fired : start);
   return (total < 0) ? 0 : (total > 511) ? 511 : total;
 endfunction
+
+// An edge within GUARD_NS of a sample would race the clock in simulation.
+function automatic bit near_sample(input real time_ns, input real high_share);
+  for (int index = 0; index < SAMPLES; index++)
+    if (time_ns > sample_ns(index, high_share) - GUARD_NS
+        && time_ns < sample_ns(index, high_share) + GUARD_NS)
+      return 1'b1;
+  return 1'b0;
+endfunction

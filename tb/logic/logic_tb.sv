@@ -209,15 +209,7 @@ module logic_tb;
 
   // REFERENCE
 
-  `include "half_clock_reference.svh"  // reads CLOCK_NS, SAMPLES and PRESET
-
-  function automatic bit near_sample(input real time_ns, input real high_share);
-    for (int index = 0; index < SAMPLES; index++)
-      if (time_ns > sample_ns(index, high_share) - GUARD_NS
-          && time_ns < sample_ns(index, high_share) + GUARD_NS)
-        return 1'b1;
-    return 1'b0;
-  endfunction
+  `include "half_clock_reference.svh"  // reads CLOCK_NS, SAMPLES, PRESET and GUARD_NS
 
   // FRAME MONITOR
 

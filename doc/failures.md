@@ -98,3 +98,9 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Seen: over 30 mismatch samples at tt, on half clocks with the threshold at 96, the 10 mV count was 67.0 ± 5.9 LSB, 4.92 sigma under the threshold, and the zero-field count 65.0 ± 5.8 LSB, 5.34 sigma (`make wake-mismatch`, VTC core extracted, other blocks schematic). The detector difference had a sigma of 1.43 mV and the gain stage's output difference 4.23 mV.
 - Cause: the channel offset met its 6 LSB budget, but that budget measured the margin from the preset, while a 10 mV carrier sits 3 LSB above it. The count moves about 1.2 LSB per mV of gain output, so the front end gave about 5.0 LSB and the VTC about 3.1. By Pelgrom shares (the kit's nfet_01v8 threshold term, 3.356 mV·um) the follower pair at W20 L1 gave 1.10 mV, about 80 % of the detector's offset power, and the sink pair 0.55 mV.
 - Fix: the followers and their bias copy went to W40 L1 in two fingers, a pair sigma of 0.77 mV, and their well-junction capacitors to 72 fF for the larger tubs. Over the same 30 samples the detector sigma is 1.05 mV, the gain output's 3.28 mV, the zero-field count 64.9 ± 5.1 LSB (6.08 sigma), the 10 mV count 67.3 ± 5.0 LSB (5.70 sigma) and the 100 mV count 168.6 ± 10.5 LSB (6.92 sigma over 96). The 100 mV detector output fell from 42.6 to 39.9 mV at tt, and wake still sets in 39.50 us at every corner, because the larger followers did not slow the detector's start after the supply ramp (wake bench at tt, ss_cold and ff_hot, schematic front end).
+
+## Record decks that read nothing
+
+- Seen: while the noise deck was given its count figure, ngspice reported "no data saved for Noise analysis", and the results of one analysis were not found in the next. The first supply-step deck placed its step 12.6 us after the release, after the reference edge at tt (edges at 7.9 and 11.4 us), so the stepped frame read like the others. The first duty record's table was empty because its recipe looked for a run folder named in another order.
+- Cause: a `.save` line limits what `.noise` keeps; ngspice vectors live only in their own plot; the step time was set before the edges were known; the recipe guessed signoff's folder name.
+- Fix: the noise deck saves its nodes from the control block after the noise analyses and carries results between analyses in control variables, and its ramp release source has a DC value so that the operating point is precharged. The supply step lands 8.5 us after the release, between the edges. The duty recipe finds the run folders by their duty, and every record recipe prints FAILED and exits non-zero when a figure is missing.

@@ -103,4 +103,4 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 
 - Seen: while the noise deck was given its count figure, ngspice reported "no data saved for Noise analysis", and the results of one analysis were not found in the next. The first supply-step deck placed its step 12.6 us after the release, after the reference edge at tt (edges at 7.9 and 11.4 us), so the stepped frame read like the others. The first duty record's table was empty because its recipe looked for a run folder named in another order.
 - Cause: a `.save` line limits what `.noise` keeps; ngspice vectors live only in their own plot; the step time was set before the edges were known; the recipe guessed signoff's folder name.
-- Fix: the noise deck saves its nodes from the control block after the noise analyses and carries results between analyses in control variables, and its ramp release source has a DC value so that the operating point is precharged. The supply step lands 8.5 us after the release, between the edges. The duty recipe finds the run folders by their duty, and every record recipe prints FAILED and exits non-zero when a figure is missing.
+- Fix: the noise deck saves its nodes from the control block after the noise analyses and carries results between analyses in control variables, and its ramp release source has a DC value so that the operating point is precharged. The supply step lands 8.5 us after the release, between the edges. The duty recipe finds the run folders by their duty, and the supply-step and duty recipes print FAILED and exit non-zero when a figure is missing.

@@ -1,6 +1,7 @@
+set block $env(BLOCK)
 drc euclidean on
 drc style drc(full)
-load build/layout/vtc
+load build/layout/$block
 select top cell
 drc check
 drc catchup

@@ -38,6 +38,7 @@ cw_vtrip vtrip 0 25f
 
 * PROBES
 .save @m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id]
+.save v(xenvdet.gate_p) v(xenvdet.gate_n)
 .save @m.xbias.xmstart_load.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmstart_inject.msky130_fd_pr__pfet_01v8[id]
 
 .control
@@ -67,6 +68,22 @@ end
 set settle_ramp = $&settle
 let startup = istart[last]
 set startup_ramp = $&startup
+
+* DETECTOR GATE BIAS AFTER THE RAMP
+* Settled once both follower gates stay within 1 % of their level at the end of the run.
+let gate_p = v(xenvdet.gate_p)
+let gate_n = v(xenvdet.gate_n)
+let outside = (abs(gate_p - gate_p[last]) gt band*gate_p[last]) or (abs(gate_n - gate_n[last]) gt band*gate_n[last])
+let det_settle = vecmax(time*outside) - ramp
+if det_settle lt 0
+  let det_settle = 0
+end
+if gate_p[last] lt 0.3 or gate_n[last] lt 0.3 or time[last] lt 0.999*tstop
+  let det_settle = tstop
+end
+set det_settle_ramp = $&det_settle
+let det_gate = 1e3*(gate_p[last] + gate_n[last])/2
+set det_gate_ramp = $&det_gate
 
 * FROM THE ZERO-CURRENT STATE
 * The reference is solved again after the reset, because plain ngspice draws mismatch anew there.
@@ -99,7 +116,9 @@ let startup_na = 1e9*startup_zero
 if $startup_ramp gt startup_zero
   let startup_na = 1e9*$startup_ramp
 end
-print settle_us settle_ramp_us settle_zero_us iref_na startup_na
+let det_settle_us = 1e6*$det_settle_ramp
+let det_gate_mv = $det_gate_ramp
+print settle_us settle_ramp_us settle_zero_us iref_na startup_na det_settle_us det_gate_mv
 .endc
 
 .end

@@ -10,24 +10,18 @@ hulwake whole path from the coil: 100 mV carrier, field off, 10 mV carrier, logi
 .param vdd=1.8
 
 * FRAME TIMING
-* rst_n is released at 0.2 us, so frame k starts at 0.3125 us + k*20 us and
-* converts from 0.5 us later. The digital timing is the same at every corner.
+* rst_n is released at 0.2 us, early in the supply ramp, so frame k starts at
+* 0.3125 us + k*20 us and converts from 0.5 us later, and frame 1 is the first
+* whole frame after the ramp. The digital timing is the same at every corner.
 .param tframe0=0.3125u tframe=20u tconvert={tframe0+0.5u}
 
 * CARRIER SCHEDULE
-* phase: start of each carrier after its frame's conversion start, the
-* slowest of the recorded sweeps at tt and ss_cold. At ff_hot a start 0.35
-* us before a conversion start is 0.35 us slower, and no single phase is the
-* slowest at every corner, so the recorded sweeps carry that case. The 100 mV
-* carrier starts in frame 1, 20.8 us after the supply ramp, while the
-* detector's gate bias is still rising through its megaohm resistors, so
-* its first frame reads little and the slowest phase is 0. This power-up
-* case is slower than settled operation and is kept for that reason. The
-* carrier is given 56 us to set wake. After it is removed, three frames
-* pass with no field, and the 10 mV carrier starts at the same phase for
-* 62 us.
-.param phase=0
-.param ton_hi={tconvert+tframe+phase} ton_off={ton_hi+3*tframe} ton_lo={ton_hi+6*tframe}
+* start: the 100 mV carrier's start after the end of the 10 us supply ramp,
+* the slowest found by the start sweep (make start-sweep) at tt, ss_cold and
+* ff_hot. The carrier is given 56 us to set wake. After it is removed, three
+* frames pass with no field, and the 10 mV carrier starts for 62 us.
+.param ramp=10u start=0
+.param ton_hi={ramp+start} ton_off={ton_hi+3*tframe} ton_lo={ton_hi+6*tframe}
 .param set_window=56u clear_window=62u tstop={ton_lo+clear_window}
 
 * COIL
@@ -37,10 +31,10 @@ hulwake whole path from the coil: 100 mV carrier, field off, 10 mV carrier, logi
 .param emf_hi=5.170m emf_lo=0.5172m
 
 * SUPPLIES
-Vdda sup_a 0 PWL(0 0 2u {vdd})
+Vdda sup_a 0 PWL(0 0 {ramp} {vdd})
 Rdda sup_a vdda 2
 Cdda vdda 0 100p
-Vccd sup_d 0 PWL(0 0 2u {vdd})
+Vccd sup_d 0 PWL(0 0 {ramp} {vdd})
 Rccd sup_d vccd 2
 Cccd vccd 0 100p
 
@@ -92,7 +86,7 @@ Bcount count 0 V=(v(q0)+2*v(q1)+4*v(q2)+8*v(q3)+16*v(q4)+32*v(q5)+64*v(q6)+128*v
 
 * VALUES FOR THE CONTROL BLOCK
 .csparam vdd={vdd} tframe0={tframe0} tframe={tframe} ton_hi={ton_hi} ton_off={ton_off} ton_lo={ton_lo}
-.csparam set_window={set_window} clear_window={clear_window} tstop={tstop}
+.csparam ramp={ramp} set_window={set_window} clear_window={clear_window} tstop={tstop}
 
 .save v(wake) v(valid) v(count) v(rf_in) v(vtc_reset) v(sig_done) v(ref_done) i(Vdda)
 .save v(xpath.det_p) v(xpath.det_n) v(xpath.gain_p) v(xpath.gain_n)
@@ -106,7 +100,7 @@ let hi_from = ton_off - 2u
 let lo_from = tstop - 2u
 let hi_settled = ton_off - 6u
 let lo_settled = tstop - 6u
-let zero_settled = ton_hi - 6u
+let zero_settled = ton_lo - 6u
 
 * CARRIER AT RF_IN, STEADY STATE
 meas tran rf_hi_max max v(rf_in) from=$&hi_from to=$&ton_off
@@ -121,7 +115,7 @@ let det_diff = v(xpath.det_p) - v(xpath.det_n)
 let gain_diff = v(xpath.gain_p) - v(xpath.gain_n)
 meas tran det_hi avg det_diff from=$&hi_settled to=$&ton_off
 meas tran det_lo avg det_diff from=$&lo_settled to=$&tstop
-meas tran det_zero avg det_diff from=$&zero_settled to=$&ton_hi
+meas tran det_zero avg det_diff from=$&zero_settled to=$&ton_lo
 meas tran gain_hi avg gain_diff from=$&hi_settled to=$&ton_off
 meas tran gain_lo avg gain_diff from=$&lo_settled to=$&tstop
 let det_hi_mv = 1e3*(det_hi - det_zero)
@@ -130,7 +124,8 @@ let gain_hi_mv = 1e3*gain_hi
 let gain_lo_mv = 1e3*gain_lo
 
 * ANALOG SUPPLY, ONE FRAME WITH THE 100 MV CARRIER
-let frame_a = tframe0 + 3*tframe
+* The first whole frame that starts 20 us or more after the carrier.
+let frame_a = tframe0 + ceil((ton_hi + tframe - tframe0)/tframe)*tframe
 let frame_b = frame_a + tframe
 meas tran idda avg i(Vdda) from=$&frame_a to=$&frame_b
 let analog_supply_ua = -1e6*idda
@@ -161,8 +156,9 @@ end
 
 * COUNT OF EACH FRAME
 * Read 0.1 us after each frame's result is written at its last clock.
-let frame = 1
-while frame lt 10
+let frame = 0
+let frames = floor((tstop - tframe0)/tframe) - 1
+while frame le frames
   let tread = tframe0 + (frame + 1)*tframe + 0.1u
   meas tran framecount find v(count) at=$&tread
   let count_frame = framecount

@@ -44,21 +44,9 @@ N 70 -280 70 -260 {}
 N 100 -300 140 -300 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 170 -300 3 0 {name=R2 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 170 -280 170 -260 {}
-N 200 -300 240 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 270 -300 3 0 {name=R3 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 270 -280 270 -260 {}
-N 300 -300 340 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 370 -300 3 0 {name=R4 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 370 -280 370 -260 {}
-N 400 -300 440 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 470 -300 3 0 {name=R5 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 470 -280 470 -260 {}
-N 500 -300 540 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 570 -300 3 0 {name=R6 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 570 -280 570 -260 {}
-N 70 -260 570 -260 {}
-C {lab_pin.sym} 570 -260 0 1 {name=l2 lab=vssa}
-N 600 -300 630 -300 {}
+N 200 -300 630 -300 {}
+N 70 -260 170 -260 {}
+C {lab_pin.sym} 170 -260 0 1 {name=l2 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 690 -100 0 0 {name=M3 L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 710 -130 710 -580 {}
 N 710 -100 710 -70 {}
@@ -69,8 +57,12 @@ N 710 -70 710 210 {}
 N 710 240 710 270 {}
 N 710 270 710 360 {}
 N 670 240 650 240 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 830 110 0 0 {name=C2 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-N 710 50 830 50 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 830 110 0 0 {name=C2 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 710 50 770 50 {}
+N 770 50 830 50 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 770 110 0 0 {name=C5 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 770 50 770 80 {}
+N 770 140 770 360 {}
 N 830 50 830 80 {}
 N 830 140 830 360 {}
 N 830 50 890 50 {}
@@ -91,32 +83,21 @@ T {M3: regular Vt, W40 L1 in two fingers} 720 -230 0 0 0.2 0.2 {}
 T {40 um2 for a pair Vt sigma of 0.77 mV} 720 -210 0 0 0.2 0.2 {}
 T {larger loads C1 and cuts the 100 mV output} 720 -190 0 0 0.2 0.2 {}
 T {M4: unit of M2, 50 nA} 710 290 0 0 0.2 0.2 {}
-T {C2: about 2 pF, ripple 4 mVpp} 830 180 0 0 0.2 0.2 {}
-T {R1 to R6: 6 units, HP corner near 50 kHz} 70 -240 0 0 0.2 0.2 {}
-T {0.5 MOhm unit} 70 -220 0 0 0.2 0.2 {}
+T {C2, C5: 2 pF in two 22 um units,} 830 180 0 0 0.2 0.2 {}
+T {ripple 4 mVpp} 830 200 0 0 0.2 0.2 {}
+T {R1, R2: two units, 0.9 MOhm} 70 -240 0 0 0.2 0.2 {}
+T {gate settles in about 1 us} 70 -220 0 0 0.2 0.2 {}
 T {REPLICA FOLLOWER} 1090 -500 0 0 0.4 0.4 {}
 C {lab_pin.sym} 1130 -300 0 0 {name=l5 lab=ib_env}
 N 1130 -300 1150 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1180 -300 3 0 {name=R7 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1180 -300 3 0 {name=R3 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1180 -280 1180 -260 {}
 N 1210 -300 1250 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1280 -300 3 0 {name=R8 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 -300 3 0 {name=R4 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1280 -280 1280 -260 {}
-N 1310 -300 1350 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 -300 3 0 {name=R9 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1380 -280 1380 -260 {}
-N 1410 -300 1450 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1480 -300 3 0 {name=R10 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1480 -280 1480 -260 {}
-N 1510 -300 1550 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1580 -300 3 0 {name=R11 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1580 -280 1580 -260 {}
-N 1610 -300 1650 -300 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 -300 3 0 {name=R12 L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
-N 1680 -280 1680 -260 {}
-N 1180 -260 1680 -260 {}
-C {lab_pin.sym} 1680 -260 0 1 {name=l6 lab=vssa}
-N 1710 -300 1740 -300 {}
+N 1310 -300 1740 -300 {}
+N 1180 -260 1280 -260 {}
+C {lab_pin.sym} 1280 -260 0 1 {name=l6 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M5 L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1820 -130 1820 -580 {}
 N 1820 -100 1820 -70 {}
@@ -127,8 +108,12 @@ N 1820 -70 1820 210 {}
 N 1820 240 1820 270 {}
 N 1820 270 1820 360 {}
 N 1780 240 1760 240 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 110 0 0 {name=C4 W=31.5 L=31.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-N 1820 50 1940 50 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 110 0 0 {name=C4 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1820 50 1880 50 {}
+N 1880 50 1940 50 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 110 0 0 {name=C6 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1880 50 1880 80 {}
+N 1880 140 1880 360 {}
 N 1940 50 1940 80 {}
 N 1940 140 1940 360 {}
 N 1940 50 2000 50 {}
@@ -149,8 +134,8 @@ T {C3: copy of C1,} 1640 60 0 0 0.2 0.2 {}
 T {bottom plate to vssa} 1640 80 0 0 0.2 0.2 {}
 T {M5: copy of M3, zero-field level} 1830 -170 0 0 0.2 0.2 {}
 T {M6: unit of M2, 50 nA} 1820 290 0 0 0.2 0.2 {}
-T {C4: copy of C2} 1940 180 0 0 0.2 0.2 {}
-T {R7 to R12: as R1 to R6} 1180 -240 0 0 0.2 0.2 {}
+T {C4, C6: copies of C2, C5} 1940 180 0 0 0.2 0.2 {}
+T {R3, R4: as R1, R2} 1180 -240 0 0 0.2 0.2 {}
 T {M1, M3 and M5 sit in separate p-wells inside deep n-well on vdda, with body on source.} -300 400 0 0 0.25 0.25 {}
 T {Their junctions are drawn as capacitors with the kit pw2dn and ps2dn cj and cjsw at the working reverse bias,} -300 430 0 0 0.25 0.25 {}
 T {because the kit diode models give a false DC current of microamps in ngspice at some areas.} -300 460 0 0 0.25 0.25 {}
@@ -175,3 +160,31 @@ C {capa.sym} 2120 280 0 0 {name=CDNW5 m=1 value=72f footprint=1206 device="well 
 C {lab_pin.sym} 2120 250 0 1 {name=l16 lab=vdda}
 C {lab_pin.sym} 2120 310 0 1 {name=l17 lab=vssa}
 T {CPW5, CDNW5: wells of M5} 2010 -90 0 0 0.2 0.2 {}
+T {START-UP BOOST} -700 -640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -470 2 0 {name=C7 W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N -600 -500 -600 -520 {}
+N -600 -520 -460 -520 {}
+N -460 -520 -460 -410 {}
+C {lab_pin.sym} -600 -520 0 0 {name=l18 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 -380 0 0 {name=M7 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -460 -380 -420 -380 {}
+C {lab_pin.sym} -420 -380 0 1 {name=l19 lab=vssa}
+N -460 -350 -460 -320 {}
+C {lab_pin.sym} -460 -320 0 1 {name=l20 lab=ib_env}
+N -600 -440 -600 -380 {}
+N -600 -380 -500 -380 {}
+N -600 -380 -600 -290 {}
+C {lab_wire.sym} -600 -410 0 0 {name=l21 lab=kick}
+C {sky130_fd_pr/nfet_01v8.sym} -620 -260 0 0 {name=M8 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -600 -260 -600 -230 {}
+N -600 -230 -600 -200 {}
+C {lab_pin.sym} -600 -200 0 0 {name=l22 lab=vssa}
+N -680 -260 -640 -260 {}
+C {lab_pin.sym} -680 -260 0 0 {name=l23 lab=mirror}
+T {C7: 65 fF, the supply ramp} -700 -150 0 0 0.2 0.2 {}
+T {couples kick up} -700 -130 0 0 0.2 0.2 {}
+T {M7: LVT, lifts ib_env near its level} -700 -100 0 0 0.2 0.2 {}
+T {at ss_cold and 1.6 V, no overshoot at ff_hot} -700 -80 0 0 0.2 0.2 {}
+T {M8: clears kick once the sinks conduct,} -700 -50 0 0 0.2 0.2 {}
+T {then carries no current} -700 -30 0 0 0.2 0.2 {}
+T {The 50 nA alone took 29 us at tt and 44 us at ss_cold to charge the gate bias (about 3.5 pF).} -300 520 0 0 0.25 0.25 {}

@@ -75,7 +75,7 @@ N 1600 -30 1600 400 {}
 C {capa.sym} 1760 -60 0 0 {name=CPW_sig m=1 value=46.3f footprint=1206 device="well junction"}
 N 1760 -420 1760 -90 {}
 N 1760 -30 1760 120 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 250 0 0 {name=CD_sig W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 250 0 0 {name=CD_sig W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 1840 120 1840 220 {}
 N 1840 280 1840 400 {}
 C {capa.sym} 1920 250 0 0 {name=cw_body_sig m=1 value=10f footprint=1206 device="wire estimate"}
@@ -305,7 +305,7 @@ N 5400 -30 5400 400 {}
 C {capa.sym} 5560 -60 0 0 {name=CPW_ref m=1 value=46.3f footprint=1206 device="well junction"}
 N 5560 -420 5560 -90 {}
 N 5560 -30 5560 120 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5640 250 0 0 {name=CD_ref W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5640 250 0 0 {name=CD_ref W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 5640 120 5640 220 {}
 N 5640 280 5640 400 {}
 C {capa.sym} 5720 250 0 0 {name=cw_body_ref m=1 value=10f footprint=1206 device="wire estimate"}

@@ -190,9 +190,8 @@ tran 5n {stop:.9g} 0 20n
 # The gain stage's outputs are read at the same moments, so the fitted
 # chain can be held against them.
 
-# The gate bias reaches the followers through megaohms from ib_env, which
-# settles only some 80 us after the supply ramp, so the zero-field level
-# is read at DETECTOR_SETTLE and the first carrier starts there. A strong
+# The zero-field level is read at DETECTOR_SETTLE, long after the
+# followers' gate bias has come up, and the first carrier starts there. A strong
 # carrier leaves a recovery of some 10 uV that lasts tens of
 # microseconds, so the small steps come first, straight from zero field.
 DETECTOR_SETTLE = 90e-6
@@ -307,12 +306,13 @@ let output = v(gain_p) - v(gain_n)
 
 
 # DETECTOR START-UP
-# ib_env reaches the followers' gates through megaohms and takes some
-# 30 us (tt) to 45 us (ss_cold) after the supply ramp to come up, and
-# until then the hold capacitors charge slowly. Each copy of the bias, detector and gain stage
-# takes a 100 mV carrier at one of these times after the ramp, so one run
-# gives the rise at each.
-STARTUP_CARRIERS = [15e-6, 20e-6, 25e-6, 30e-6]
+# The followers' gate bias comes up within some 10 us of the end of the
+# 10 us supply ramp, and until then the hold capacitors charge slowly.
+# Each copy of the bias, detector and gain stage takes a 100 mV carrier at
+# one of these times from the start of the ramp, so one run gives the rise
+# at each.
+STARTUP_RAMP = 10e-6
+STARTUP_CARRIERS = [8e-6, 10e-6, 12e-6, 15e-6]
 
 
 def startup_deck(corner):
@@ -333,7 +333,7 @@ xgain{k} vdda 0 ib_gain{k} det_p{k} det_n{k} gain_p{k} gain_n{k} gain""")
     stop = max(STARTUP_CARRIERS) + max(ONSET_DELAYS) + 1e-6
     saved = " ".join(f"v(det_p{k}) v(det_n{k})" for k in range(len(STARTUP_CARRIERS)))
     return prefix("hulwake model: detector rise during start-up", corner) + f"""
-Vdda supply 0 PWL(0 0 2u {vdd})
+Vdda supply 0 PWL(0 0 {STARTUP_RAMP:.9g} {vdd})
 Rdda supply vdda 2
 Cdda vdda 0 100p
 {chr(10).join(copies)}

@@ -1,5 +1,4 @@
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -152,13 +151,16 @@ def linearity_record(image, folder):
           f"{(levels[1] - levels[0]) / mean_width:.2g} LSB.")
 
 
-# CARRIER START PHASE
-# A 100 mV carrier from zero field, starting this long after the
-# conversion start of frame 1, as in the wake deck. The transistor set
-# times and frame-1 counts are read from the schematic's own sweep (make
-# phase-sweep). Frame 1 falls while the detector's bias is still coming
-# up, so the same sweep is also played in SETTLED_FRAME.
+# CARRIER START
+# A 100 mV carrier from zero field, starting this long after the end of
+# the 10 us supply ramp, as in the wake deck, over the first frames and
+# finer around frame 1's conversion start. The transistor set times and
+# frame-1 counts are read from the transistors' own sweep (make
+# start-sweep). The same carrier is also played at each phase after a
+# conversion start of SETTLED_FRAME, long after the detector has come up.
 
+RAMP_US = 10.0
+STARTS_US = sorted(set([0.5 * k for k in range(121)] + [round(10.5 + 0.1 * k, 1) for k in range(7)]))
 PHASES_US = sorted(set([0.25 * k for k in range(80)] + [round(3.1 + 0.1 * k, 1) for k in range(9)]))
 SETTLED_FRAME = 5
 
@@ -182,8 +184,8 @@ def coil_carrier(start_ns, amplitude):
     return lines
 
 
-def transistor_phases(path):
-    """The set times of the transistor sweep, by phase in us, from its table."""
+def transistor_starts(path):
+    """Set times and frame-1 counts of the transistor sweep, by start in us, from its table."""
     table = {}
     try:
         lines = Path(path).read_text().splitlines()
@@ -192,26 +194,13 @@ def transistor_phases(path):
     inside = False
     for line in lines:
         fields = line.split()
-        if fields[:3] == ["phase_s", "set_us", "clear_us"]:
+        if fields[:4] == ["start_s", "set_us", "clear_us", "first_counts"]:
             inside = True
-        elif inside and len(fields) == 3:
-            table[round(float(fields[0]) * 1e6, 3)] = float(fields[1])
+        elif inside and len(fields) == 4:
+            counts = fields[3].split(",")
+            frame1 = int(counts[1]) if len(counts) > 1 and counts[1].isdigit() else None
+            table[round(float(fields[0]) * 1e6, 3)] = (float(fields[1]), frame1)
     return table
-
-
-def transistor_first_counts(path):
-    """Frame-1 counts of the transistor sweep, by phase in us, from its run lines."""
-    counts = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError:
-        return counts
-    pattern = re.compile(rf"^wake \S+ phase=({decks.NUMBER}):.*\bcount_frame1=(\d+)\b")
-    for line in lines:
-        match = pattern.match(line)
-        if match:
-            counts[round(float(match.group(1)) * 1e6, 3)] = int(match.group(2))
-    return counts
 
 
 def committed(path):
@@ -221,65 +210,79 @@ def committed(path):
     return int(result.stdout) if result.returncode == 0 and result.stdout.strip() else None
 
 
+def carrier_run(image, folder, name, start):
+    """Set time after start, and the count of frame 1 and of every frame, for a carrier from start in ns."""
+    schedule = [(0.0, 0.0, 0.0, 0)] + coil_carrier(start, 0.1)
+    log = run.run_model(image, name, schedule, start + 1000 * SET_WINDOW_US + 100.0, folder)
+    rises = [row[0] for row in log["wake_rise"] if row[0] > start]
+    set_us = (rises[0] - start) / 1000 if rises else None
+    return set_us, run.frame_results(log)
+
+
+def start_sweep(image, folder):
+    rows = []
+    for start_us in STARTS_US:
+        set_us, results = carrier_run(image, folder, f"start_{start_us:.2f}", 1000 * (RAMP_US + start_us))
+        first = results.get(run.release_ns(1))
+        rows.append((start_us, set_us, first[0] if first else -1))
+    return rows
+
+
 def phase_sweep(image, folder, frame):
-    """Set time and the count of the carrier's first frame at each phase."""
+    """Set time and the count of the carrier's first frame at each phase after a conversion start."""
     rows = []
     for phase in PHASES_US:
         start = run.release_ns(frame) + 1000 * phase
-        schedule = [(0.0, 0.0, 0.0, 0)] + coil_carrier(start, 0.1)
-        log = run.run_model(image, f"phase{frame}_{phase:.2f}", schedule, start + 1000 * SET_WINDOW_US + 100.0, folder)
-        rises = [row[0] for row in log["wake_rise"] if row[0] > start]
-        set_us = (rises[0] - start) / 1000 if rises else None
-        first = run.frame_results(log).get(run.release_ns(frame))
+        set_us, results = carrier_run(image, folder, f"phase{frame}_{phase:.2f}", start)
+        first = results.get(run.release_ns(frame))
         rows.append((phase, set_us, first[0] if first else -1))
     return rows
 
 
-def slowest(rows, suffix=""):
-    """Print the slowest phase of a sweep; False where a phase never set wake."""
-    unset = [phase for phase, set_us, *_ in rows if set_us is None]
+def slowest(rows, name, suffix=""):
+    """Print the slowest start or phase of a sweep; False where one never set wake."""
+    unset = [moment for moment, set_us, *_ in rows if set_us is None]
     if unset:
-        print(f"FAILED: no wake within {SET_WINDOW_US:g} us at phase " + ", ".join(f"{p:g}" for p in unset) + " us")
+        print(f"FAILED: no wake within {SET_WINDOW_US:g} us at {name} " + ", ".join(f"{p:g}" for p in unset) + " us")
     timed = [row for row in rows if row[1] is not None]
     if timed:
         worst = max(timed, key=lambda row: row[1])
-        print(f"slowest_phase_us{suffix} = {worst[0]:.3g}")
+        print(f"slowest_{name}_us{suffix} = {worst[0]:.3g}")
         print(f"worst_set_us{suffix} = {worst[1]:.4g}")
         verdict = "met" if worst[1] <= SET_LIMIT_US and not unset else "MISSED"
         print(f"{verdict}: the specification sets wake within {SET_LIMIT_US:g} us of a 100 mV carrier")
     return not unset
 
 
-def phase_record(image, folder, transistor_path):
-    measured = transistor_phases(transistor_path)
-    measured_counts = transistor_first_counts(transistor_path)
-    rows = phase_sweep(image, folder, 1)
-    print(f"A 100 mV carrier behind the coil, from frame 1; set_us is the time from the carrier start to wake, "
-          f"none if not set within {SET_WINDOW_US:g} us.")
-    print("phase_us set_us_model count_frame1_model set_us_transistor count_frame1_transistor")
-    for phase, set_us, count in rows:
+def start_record(image, folder, transistor_path):
+    measured = transistor_starts(transistor_path)
+    rows = start_sweep(image, folder)
+    print(f"A 100 mV carrier behind the coil, from the given time after the end of the supply ramp; set_us is the "
+          f"time from the carrier start to wake, none if not set within {SET_WINDOW_US:g} us.")
+    print("start_us set_us_model count_frame1_model set_us_transistor count_frame1_transistor")
+    for start_us, set_us, count in rows:
         model_text = "none" if set_us is None else f"{set_us:8.3f}"
-        transistor = measured.get(round(phase, 3))
+        transistor, transistor_count = measured.get(round(start_us, 3), (None, None))
         transistor_text = "-" if transistor is None else f"{transistor:8.3f}"
-        count_text = measured_counts.get(round(phase, 3), "-")
-        print(f"{phase:5.2f} {model_text:>8} {count:4d} {transistor_text:>8} {count_text:>4}")
-    slowest(rows)
+        count_text = "-" if transistor_count is None else str(transistor_count)
+        print(f"{start_us:5.2f} {model_text:>8} {count:4d} {transistor_text:>8} {count_text:>4}")
+    slowest(rows, "start")
 
-    compared = [(set_us, measured[round(phase, 3)]) for phase, set_us, _ in rows
-                if round(phase, 3) in measured and set_us is not None]
+    compared = [(set_us, measured[round(start_us, 3)][0]) for start_us, set_us, _ in rows
+                if round(start_us, 3) in measured and set_us is not None]
     if not compared:
         print(f"FAILED: no transistor sweep read from {transistor_path}")
     else:
-        slowest_transistor = max(measured.items(), key=lambda item: item[1])
-        print(f"slowest_phase_us_transistor = {slowest_transistor[0]:.3g}")
-        print(f"worst_set_us_transistor = {slowest_transistor[1]:.4g}")
+        slowest_transistor = max(measured.items(), key=lambda item: item[1][0])
+        print(f"slowest_start_us_transistor = {slowest_transistor[0]:.3g}")
+        print(f"worst_set_us_transistor = {slowest_transistor[1][0]:.4g}")
         largest = max(abs(a - b) for a, b in compared)
         print(f"largest_difference_us = {largest:.3g}")
         if largest > 0.9 * run.FRAME_NS / 1000:
             print("A difference of a whole frame lies between the two sweeps, where one path still catches the "
                   "carrier in its first frame and the other does not.")
-        counts = [(count, measured_counts[round(phase, 3)]) for phase, _, count in rows
-                  if round(phase, 3) in measured_counts]
+        counts = [(count, measured[round(start_us, 3)][1]) for start_us, _, count in rows
+                  if round(start_us, 3) in measured and measured[round(start_us, 3)][1] is not None]
         if counts:
             print(f"largest_count_difference_frame1 = {max(abs(a - b) for a, b in counts)}")
         else:
@@ -290,17 +293,18 @@ def phase_record(image, folder, transistor_path):
                   "so it does not show the present detector.")
 
     settled = phase_sweep(image, folder, SETTLED_FRAME)
-    print(f"The same carrier from frame {SETTLED_FRAME}, after the detector's bias has come up (model only).")
+    print(f"The same carrier at each phase after the conversion start of frame {SETTLED_FRAME}, long after the "
+          f"detector has come up (model only).")
     print(f"phase_us set_us_model count_frame{SETTLED_FRAME}_model")
     for phase, set_us, count in settled:
         model_text = "none" if set_us is None else f"{set_us:8.3f}"
         print(f"{phase:5.2f} {model_text:>8} {count:4d}")
-    slowest(settled, "_settled")
+    slowest(settled, "phase", "_settled")
 
 
 def main():
-    if len(sys.argv) != 3 or sys.argv[1] not in ("amplitude", "linearity", "phase"):
-        fail("usage: model_records.py amplitude|linearity|phase RUN_FOLDER")
+    if len(sys.argv) != 3 or sys.argv[1] not in ("amplitude", "linearity", "start"):
+        fail("usage: model_records.py amplitude|linearity|start RUN_FOLDER")
     record, parameters = sys.argv[1], Path(sys.argv[2])
     if not (parameters / "model_parameters.svh").is_file():
         fail(f"no fitted parameters in {parameters}; the model bench did not finish there")
@@ -314,7 +318,7 @@ def main():
         elif record == "linearity":
             linearity_record(image, folder)
         else:
-            phase_record(image, folder, run.ROOT / "doc" / "records" / "phase_sweep_tt.txt")
+            start_record(image, folder, run.ROOT / "doc" / "records" / "start_sweep_tt.txt")
     except run.ModelFailed as problem:
         fail(str(problem))
 

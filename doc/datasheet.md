@@ -23,7 +23,7 @@ The carrier at the tuned coil is rectified by a MOS envelope detector, amplified
 
 | Block | Topology | Current budget |
 |---|---|---|
-| bias | beta multiplier (K = 8) in weak inversion with a cascoded PMOS mirror, giving a PTAT current of 50 nA units; a start-up injector that turns off once the loop runs; the trip level `vtrip` is vdda less a 200 nA copy of the bias current through a string of 19 core resistor units (2.11 MOhm) | 0.25 uA and 0.2 uA of trip current |
+| bias | beta multiplier (K = 8) in weak inversion with a cascoded PMOS mirror, giving a PTAT current of 50 nA units; a start-up injector that turns off once the loop runs; the trip level `vtrip` is vdda less a 200 nA copy of the bias current through a string of 19 core resistor units (1.91 MOhm at tt) | 0.25 uA and 0.2 uA of trip current |
 | envdet | source-follower envelope detector in its own p-wells: a signal follower whose gate is AC-coupled to `rf_in` through about 1 pF and biased through high-po resistors, and a matched replica that sets `det_n`, both W40 L1 for matching and on 50 nA sinks with about 2 pF at the output | 0.15 uA |
 | gain | open-loop LVT PMOS differential pair (four 80 um² units a side, n-well on the tail) on high-po load resistors at a 125 mV common level, gain about 2.6 (104.4 mV out for 39.9 mV in, wake bench at tt, CI run, schematic) | 0.35 uA |
 | tmux | transmission-gate multiplexer: in listen mode the p-wells follow the gain outputs, in test mode the signal p-well takes `test_in` and the reference p-well is grounded | none |

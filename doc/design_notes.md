@@ -8,7 +8,7 @@ t_d = C_t·ΔV / I_s + t_c, with ΔV = I_x·R_x
 
 The trip current I_x is two units of the bias current I_b and R_x is a string of high-po units matched to the bias resistor. The discharge current I_s is five units of the vtc mirror, two of them in the body-driven p-well, and equals I_b at zero input. So the zero-input delay is close to 2·C_t·R_x, with the supply and the temperature gone, and only the R·C corner and the mirror ratios left.
 
-With the present cell we have C_t = 4 × (21.6 um)² × 2 fF/um² = 3.73 pF and R_x = 19 units of about 111 kOhm = 2.11 MOhm, so 2·C_t·R_x = 15.7 us. The vtc bench at tt gives 13.22 us at 1.6 V, 13.03 us at 1.8 V and 12.84 us at 2.0 V (`signoff sim signoff/hulwake.toml vtc --corner tt`, schematic). The simulated delay is 17 % under the hand figure. The comparator switches about 41 mV before the ramp reaches the trip level, which accounts for about 1.5 us at tt, and we have not split the rest between the mirrors' output resistance and the unit resistor's true value. The window below starts from the simulated figures.
+With the present cell we have C_t = 4 × (21.6 um)² × 2 fF/um² plus the plates' perimeter = 3.80 pF, and R_x = 19 units of 100.5 kOhm = 1.91 MOhm (the kit's res_high_po_0p35 at L = 100 um, operating point at tt; 110 kOhm at ss_cold and 88 kOhm at ff_hot). The bias resistor is 7 of the same units, 704 kOhm, so R_x/R = 19/7, and the swing ΔV is 0.37 V at tt (0.33 V at ss_cold, 0.43 V at ff_hot). So 2·C_t·R_x = 14.5 us. The comparator switches about 41 mV before the ramp reaches the trip level, about 1.6 us on a ramp of 25 mV/us at tt, which brings the hand figure to 12.9 us. The vtc bench at tt gives 13.22 us at 1.6 V, 13.03 us at 1.8 V and 12.84 us at 2.0 V (`signoff sim signoff/hulwake.toml vtc --corner tt`, schematic), within 1 % of it. The window below starts from the simulated figures.
 
 The R·C product moves from 0.74 to 1.29 of typical over the res and cap corners. Carrying the tt delays to the ends of the window, and setting the vtc bench's own figures beside them:
 

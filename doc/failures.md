@@ -104,3 +104,9 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 - Seen: while the noise deck was given its count figure, ngspice reported "no data saved for Noise analysis", and the results of one analysis were not found in the next. The first supply-step deck placed its step 12.6 us after the release, after the reference edge at tt (edges at 7.9 and 11.4 us), so the stepped frame read like the others. The first duty record's table was empty because its recipe looked for a run folder named in another order.
 - Cause: a `.save` line limits what `.noise` keeps; ngspice vectors live only in their own plot; the step time was set before the edges were known; the recipe guessed signoff's folder name.
 - Fix: the noise deck saves its nodes from the control block after the noise analyses and carries results between analyses in control variables, and its ramp release source has a DC value so that the operating point is precharged. The supply step lands 8.5 us after the release, between the edges. The duty recipe finds the run folders by their duty, and the supply-step and duty recipes print FAILED and exit non-zero when a figure is missing.
+
+## Detector late after power-up
+
+- Seen: with a 100 mV carrier present from the end of a 10 us supply ramp, frame 1, the first whole frame after the ramp, read 75 at tt against the threshold of 96, and wake set 50.32 us after the carrier started (limit 50 us). At ss_cold the same start read 104 and set in 30.32 us (wake deck with `start=0`, VTC core extracted, other blocks schematic, run on the detector as it was before this fix). The earlier phase sweeps started the carrier in frame 1 only, so they never saw this.
+- Cause: the followers' gate bias came only from the 50 nA of `ib_env`, which had to charge about 3.5 pF (the two 1 pF gate capacitors through 3.0 MOhm and the three sink gates) to about 0.8 V. In a probe of bias, detector, gain, tmux and VTC after a 10 us ramp the follower gates reached 0.5 V, where the followers start to conduct, only at about 31 us at tt and 47 us at ss_cold, and the detector read about a fifth of its settled difference before that (schematic, run outside the project and not committed).
+- Fix: a start-up boost in the detector. The supply ramp couples a 65 fF MIM capacitor's top plate (`kick`) up, an LVT NMOS follower from vdda lifts `ib_env` from it, and an NMOS mirrored from the sinks clears `kick` once the sinks carry current, after which none of the three carries current. The gate resistors went from six units to two a side (1.0 MOhm), so the gates follow `ib_env` within about 1 us. A larger kick capacitor (98 fF) or a 2 um LVT device overshot `det_n` by 10 to 24 mV at tt and ff_hot, which only the 50 nA sinks can pull back, and a regular-Vt follower could not lift `ib_env` past about 0.82 V at ss_cold, where it settles at 0.88 V. With the boost the gates settle within 1 % in at most 11 us after the ramp at every corner at 0 and 70 C (row det_settle, startup bench), and the same carrier reads 124 in frame 1 at tt and 154 at ss_cold, setting wake in 30.32 us.

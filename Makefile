@@ -42,7 +42,7 @@ wake: netlists rtl
 # and the settled ones, finer around each conversion start (frame k converts
 # from 0.8125 us + k*20 us, so 10.8, 30.8 and 50.8 us after the ramp ends).
 # The slowest start found here is the one the wake deck uses.
-STARTS ?= 0 1e-6 2e-6 4e-6 6e-6 8e-6 10e-6 10.5e-6 10.6e-6 10.7e-6 10.8e-6 11.1e-6 11.5e-6 12e-6 13.5e-6 16e-6 30.8e-6 31.3e-6 32e-6 33e-6 34e-6 35e-6 36e-6 50.8e-6
+STARTS ?= 0 1e-6 2e-6 4e-6 6e-6 8e-6 10e-6 10.5e-6 10.55e-6 10.6e-6 10.65e-6 10.7e-6 10.75e-6 10.8e-6 11.1e-6 11.5e-6 12e-6 13.5e-6 16e-6 30.8e-6 31.3e-6 32e-6 33e-6 34e-6 35e-6 36e-6 50.8e-6
 CORNER ?= tt
 START_TAG ?=
 START_RUNS = build/signoff/start_$(CORNER)$(START_TAG)

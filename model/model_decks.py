@@ -306,13 +306,14 @@ let output = v(gain_p) - v(gain_n)
 
 
 # DETECTOR START-UP
-# The followers' gate bias comes up within some 10 us of the end of the
-# 10 us supply ramp, and until then the hold capacitors charge slowly.
 # Each copy of the bias, detector and gain stage takes a 100 mV carrier at
-# one of these times from the start of the ramp, so one run gives the rise
-# at each.
+# one of these times from the start of the 10 us supply ramp, from its end
+# on, so one run gives the rise at each. With the detector's start-up boost
+# the rise there is as fast as the settled one or faster, because the
+# followers still lift their rising outputs, and the model's turn-on law
+# cannot be faster than settled, so it keeps the settled rise there.
 STARTUP_RAMP = 10e-6
-STARTUP_CARRIERS = [8e-6, 10e-6, 12e-6, 15e-6]
+STARTUP_CARRIERS = [10e-6, 11e-6, 12e-6, 15e-6]
 
 
 def startup_deck(corner):

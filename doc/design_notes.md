@@ -23,6 +23,14 @@ The corners do not scale the delay by R·C alone, because the comparator's early
 
 The span at tt is 7.44 us at 1.6 V and 7.17 us at 2.0 V, 56 % of the zero-input delay. The body effect in weak inversion moves the current as exp(ΔV_T/(n·V_t)), so the span fraction falls as the temperature rises. At 70 C V_t is 14 % larger than at 27 C, and we carry a fraction near 50 % to ff_hot as an estimate. That gives about 4.8 us at ff_hot and 2.0 V against the bench's 5.22 us, so the hand figure is pessimistic by about 9 %, and the fast end has only 4 % over its 5.0 us budget. The slow end has 1.3 us to spare against the 17.5 us budget on the schematic. The extracted core's delays are 18 to 22 % longer than the schematic's until its wiring is tightened, which spends that margin and more.
 
+## Detector start-up
+
+A carrier may already be at the coil when the supply comes up, so the followers' gate bias must be there within the first frame after the ramp. The bias reaches the gates from `ib_env`, whose node carries the gate bias stack, the three sink gates and, through the gate resistors, the two 1 pF gate capacitors, about 3.5 pF in all at some 0.8 V. The 50 nA of `ib_env` alone charges that in about 55 us, and the followers only conduct once their gates pass about 0.5 V, which took 31 us at tt and 47 us at ss_cold after a 10 us ramp (doc/failures.md).
+
+The detector therefore carries a start-up boost of three devices. C7 (65 fF MIM, top plate on `kick`) is coupled up by the supply ramp, M7 (LVT, W1 L1) follows `kick` and lifts `ib_env` towards kick less its threshold, and M8 (W1 L1, gate on the sinks' mirror) clears `kick` once the sinks carry current. Once `kick` is at vssa, M7 has its gate 0.7 V or more below its source and M8 has no drain voltage, so the boost draws no current in operation, and a supply step of 50 mV couples only about 45 mV onto `kick`, far from turning M7 on. An LVT device is used because a regular one, with its body effect at an 0.8 V source, cannot lift `ib_env` past about 0.82 V at ss_cold, where it settles at 0.88 V. The kick capacitor is the size that brings `ib_env` close to its level without passing it at tt and ff_hot, because an overshoot of the detector outputs is pulled back only by the 50 nA sinks (a 134 fF capacitor overshot `det_n` by 18 to 24 mV at tt and ff_hot, and a 77 fF one by 6 mV). The gate resistors went from six 0.5 MOhm units a side to two, so the gates follow `ib_env` with a time constant of about 1 us. The high-pass corner moves from about 50 to 150 kHz, still two decades under the carrier, and the gate noise stays at kT/C.
+
+The startup bench prints the time after the end of the ramp at which both follower gates are within 1 % of their final level (row det_settle, at most 20 us).
+
 ## Carrier start phase
 
 The wake latency depends on where the carrier starts within a frame. A carrier that starts early in a conversion is read in part by that frame, and the slowest case is the one whose partial frame stays under the threshold, so the set waits for the next whole frame. `make phase-sweep` finds that case at each corner (doc/records/phase_sweep_*.txt, VTC core extracted, other blocks schematic).

@@ -17,8 +17,10 @@ hulwake whole path from the coil: 100 mV carrier, field off, 10 mV carrier, logi
 
 * CARRIER SCHEDULE
 * start: the 100 mV carrier's start after the end of the 10 us supply ramp,
-* the slowest found by the start sweep (make start-sweep) at tt, ss_cold and
-* ff_hot. The carrier is given 56 us to set wake. After it is removed, three
+* the slowest that the start sweep (make start-sweep) finds at tt, just after
+* the last start that frame 1 still reads. That edge moves with the corner, so
+* the sweeps at ss_cold and ff_hot are recorded beside it. The carrier is
+* given 56 us to set wake. After it is removed, three
 * frames pass with no field, and the 10 mV carrier starts for 62 us.
 .param ramp=10u start=10.6u
 .param ton_hi={ramp+start} ton_off={ton_hi+3*tframe} ton_lo={ton_hi+6*tframe}

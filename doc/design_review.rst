@@ -212,3 +212,76 @@ Review of the built specification
      - medium
      - Measured and stated in the datasheet; referencing the trip to the ramp's own start is later work.
      - ``make supply-step`` at tt (tb/supply_step.sp, doc/records/supply_step_tt.txt, 100 mV carrier). Result: −0.43 and −0.50 LSB/mV for steps of +20 and −20 mV, −0.38 and −0.64 LSB/mV for +50 and −50 mV.
+
+Review of the signed-off circuit
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - C14
+     - A 100 mV carrier already present as the supply comes up set wake 57.5 us after it started at tt, because the followers' gate bias was charged by the 50 nA of ``ib_env`` alone, and the phase sweeps never started the carrier in frame 0.
+     - high
+     - A start-up boost in the detector (a ramp-coupled kick capacitor, an LVT follower that lifts ``ib_env`` and a device that clears the kick once the sinks conduct) and two gate resistor units a side instead of six. The wake deck runs a 10 us supply ramp and its carrier starts at the slowest start of a sweep that begins at the end of the ramp.
+     - Row det_settle (startup bench, at every corner at 0 and 70 C): the follower gates settle within 1 % in at most 13.1 us after the ramp (ss_cold, 0 C; detector extracted, ``signoff sim`` of the startup bench, and in the CI run). The wake deck with the carrier from the end of the ramp read 75 in frame 1 at tt and set wake in 50.32 us before the fix, and reads 123 and sets it in 30.32 us after it. ``make start-sweep`` at tt with every drawn block extracted (27 starts from 0 to 50.8 us, doc/records/start_sweep_tt.txt): slowest start 10.6 us after the ramp, wake set in 39.72 us, which the wake deck uses. At ss_cold the slowest start found is 15.0 us (35.32 us) and at ff_hot 10.1 us (40.22 us) (doc/records/start_sweep_ss_cold*.txt and start_sweep_ff_hot*.txt, gain stage and VTC extracted, detector schematic). The first conversion after power-up still reads low through the trip level, not the detector (doc/failures.md, "First conversion after power-up reads low").
+   * - C15
+     - The datasheet and design notes gave R_x as 2.11 MOhm and the unit as about 111 kOhm.
+     - medium
+     - Figures and hand check corrected.
+     - The kit's unit at L = 100 um is 100.5 kOhm at tt (an operating point of one unit), so R_x = 1.91 MOhm and R = 704 kOhm. The hand check in doc/design_notes.md now gives 12.9 us against 13.03 us from the vtc bench at tt.
+   * - C16
+     - A dummy in the signal tub of the drawn VTC core carries n+ on ``vssa`` inside the signal p-well, which leaks 0.9 nA into it at ff_hot.
+     - low
+     - Tie each tub dummy's terminals to its own p-well.
+     - Not made yet: layout/vtc.tcl still draws the tub dummies on ``vssa``. The detector's tub dummies are tied to their own p-wells.
+   * - C17
+     - The p-well decoupling capacitors (31 × 31 um) and the detector's hold capacitors (31.5 × 31.5 um) are larger than the kit's MIM generator allows.
+     - low
+     - Units of 30 um or less.
+     - Each detector hold capacitor is two 22 × 22 um units (1.97 pF against 2.01 pF), the same unit as the coupling capacitors, and each p-well capacitor is one 30 × 30 um unit (6 % less). The VTC core, the detector and the gain stage are DRC-clean in Magic and KLayout with them (``signoff run`` of vtc_core, envdet_core and gain_core).
+
+Review of the supply rejection and the listening modes
+------------------------------------------------------
+
+These findings belong to changes that are not built yet: the timing capacitors on vdda, and the listening modes of the logic. Each stays open until its change lands with the test named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 17
+     - With the timing capacitors alone on vdda, the trip node keeps half its capacitance on ``vssa``, so a step before the reference edge still moves the count by about 0.4 LSB/mV.
+     - high
+     - Trip capacitor and hold capacitors on vdda, trip node raised to about 2 pF to vdda.
+     - Not built. The present circuit's figure is −0.38 to −0.64 LSB/mV at tt (doc/records/supply_step_tt.txt).
+   * - 18
+     - A supply row judged on the quantised count passes or fails by clock phase.
+     - medium
+     - Judge the row on the edge times.
+     - Not built.
+   * - 19
+     - With the correlator on, the wake latency exceeds the level compare's budget.
+     - medium
+     - Separate latency budget for the correlator; a conversion over the threshold brings the conversions to every frame.
+     - Not built.
+   * - 20
+     - A reader keyed every other frame is aliased at long intervals.
+     - medium
+     - Conversions at every frame after a detection; wake held 16 conversions.
+     - Not built.
+   * - 21
+     - An interval pin changed mid-frame gives a publish in an idle frame.
+     - medium
+     - Whether a frame converts is decided at its clock 0 into one flop.
+     - Not built.

@@ -65,21 +65,21 @@ The drawn VTC core (layout/vtc.tcl, 161.1 × 129.4 um) is clean in Magic's and K
 
 ## Tools
 
-The project needs these on the path: `signoff` (the project's sign-off command), ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Magic (the VTC core's GDS), Python 3 with numpy, GNU make and patch, with the sky130A kit under `$PDK_ROOT`. The core's own DRC and LVS targets also use KLayout and netgen, and `make plots` uses rsvg-convert. `signoff run` ends with one verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
+The project needs these on the path: `signoff` (the project's sign-off command), ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Magic (the drawn blocks' GDS), Python 3 with numpy, GNU make and patch, with the sky130A kit under `$PDK_ROOT`. The blocks' own DRC and LVS targets also use KLayout and netgen, and `make plots` uses rsvg-convert. `signoff run` ends with one verdict line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is not a sign-off.
 
 ## Use
 
 ```
 make            # netlists, the logic's d_cosim image, the whole-path bench at tt
 make test       # logic benches, measurement tests, then signoff run on every configuration
-make phase-sweep CORNER=tt   # carrier start-phase sweep, recorded in doc/records (outside CI)
+make start-sweep CORNER=tt   # carrier start sweep from the end of the supply ramp, recorded in doc/records (outside CI)
 make wake-mismatch           # the wake bench over 30 mismatch samples at tt, with the counts' spread
 make duty                    # the vtc bench at ff_hot and 2.0 V with the clock at 45 % and 55 % duty
 make supply-step             # the count's supply sensitivity at tt
 make supply-table            # supply current against supply and temperature, recorded in doc/records
-make model-records           # count against amplitude, linearity and phase from the model, recorded
+make model-records           # count against amplitude, linearity and carrier start from the model, recorded
 make crossings               # benches at the crossings of the ranges, recorded in doc/records (outside CI)
-make layout layout-drc layout-lvs   # the VTC core's GDS and its own DRC and LVS runs
+make layout layout-drc layout-lvs   # each drawn block's GDS and its own DRC and LVS runs
 make plots PLOT_VTC="tt_1.6V=RUN/vtc_waves.txt ..."   # the datasheet's plots
 ```
 
@@ -94,7 +94,7 @@ CI runs `.ci/run`, which installs make, patch, Python 3 and numpy where they are
 | rtl/ | the logic and its d_cosim wrapper |
 | tb/ | ngspice decks, the logic benches and the crossings configuration |
 | model/ | real-number SystemVerilog model of the path and its bench |
-| layout/ | Magic Tcl script of the VTC core, DRC, extraction and LVS targets |
+| layout/ | one Magic Tcl script for each drawn block (vtc, envdet, gain), DRC, extraction and LVS targets |
 | flow/ | stock OpenROAD flow configuration and script for the logic |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | datasheet and its plots with their generator (plots.py), design review table, failures, records |

@@ -24,7 +24,7 @@ The carrier at the tuned coil is rectified by a MOS envelope detector, amplified
 | Block | Topology | Current budget |
 |---|---|---|
 | bias | beta multiplier (K = 8) in weak inversion with a cascoded PMOS mirror, giving a PTAT current of 50 nA units; a start-up injector that turns off once the loop runs; the trip level `vtrip` is vdda less a 200 nA copy of the bias current through a string of 19 core resistor units (1.91 MOhm at tt) | 0.25 uA and 0.2 uA of trip current |
-| envdet | source-follower envelope detector in its own p-wells: a signal follower whose gate is AC-coupled to `rf_in` through about 1 pF and biased through high-po resistors, and a matched replica that sets `det_n`, both W40 L1 for matching and on 50 nA sinks with about 2 pF at the output | 0.15 uA |
+| envdet | source-follower envelope detector in its own p-wells: a signal follower whose gate is AC-coupled to `rf_in` through about 1 pF and biased through 1.0 MOhm of high-po resistor, and a matched replica that sets `det_n`, each two W20 L1 units in tubs of their own and on a 50 nA sink with 2 pF at the output; a start-up boost (a ramp-coupled 65 fF kick capacitor and an LVT follower into `ib_env`, cleared once the sinks conduct) brings the gate bias up within the first frame after the supply ramp and draws nothing after | 0.15 uA |
 | gain | open-loop LVT PMOS differential pair (four 80 um² units a side, n-well on the tail) on high-po load resistors at a 125 mV common level, gain about 2.6 (104.4 mV out for 39.9 mV in, wake bench at tt, CI run, schematic) | 0.35 uA |
 | tmux | transmission-gate multiplexer: in listen mode the p-wells follow the gain outputs, in test mode the signal p-well takes `test_in` and the reference p-well is grounded | none |
 | vtc | two current-starved channels, each a 3.7 pF MIM timing capacitor precharged to vdda and discharged by two body-driven and three weak nfet units (W4 L8) mirrored from `ib_vtc`; a two-stage comparator (NMOS pair on a 10 nA current-source load, LVT PMOS second stage) against `vtrip`, both inputs held once it fires, inner nodes cleared by `vtc_reset`, and a clamp that stops the ramp one Vsg under vdda once it has fired | 0.5 uA |
@@ -117,7 +117,7 @@ ngspice has no periodic noise analysis, so the noise of the clocked path is an e
 
 ## Channel offset
 
-Over 30 mismatch samples at tt the zero-field count is 64.9 ± 5.1 LSB, the 10 mV count 67.3 ± 5.0 LSB and the 100 mV count 168.6 ± 10.5 LSB, so the threshold of 96 sits 6.08, 5.70 and 6.92 standard deviations from them (`make wake-mismatch`, doc/records/wake_mismatch_tt.txt, VTC core extracted, other blocks schematic). The detector followers (W40 L1) give most of the front end's share.
+Over 30 mismatch samples at tt the zero-field count is 62.8 ± 4.9 LSB, the 10 mV count 64.2 ± 4.8 LSB and the 100 mV count 157.0 ± 9.6 LSB, so the threshold of 96 sits 6.74, 6.56 and 6.39 standard deviations from them (`make wake-mismatch`, doc/records/wake_mismatch_tt.txt, VTC core, detector and gain stage extracted, bias and multiplexer schematic). On the schematic front end the same run gave 64.9 ± 5.1, 67.3 ± 5.0 and 168.6 ± 10.5 LSB, so the drawn front end's offset is no larger. The 100 mV count is lower by about 11 LSB, mostly because the detector's gate resistors are now a third of their former value and its 100 mV difference is 36.6 mV against 39.9 mV at tt. The detector followers (W40 L1 in two units) give most of the front end's share.
 
 ## Supply sensitivity
 
@@ -125,9 +125,23 @@ The trip level follows vdda while each ramp holds its own charge, so a supply st
 
 ## Layout
 
+Three blocks are drawn, each by one Magic Tcl script with the kit's device generators, and each extracted netlist (capacitance only) replaces its schematic in every bench of signoff/hulwake.toml. Each block is clean in Magic's and KLayout's DRC and matches its schematic in netgen, and has a configuration of its own with one row on the block alone (`signoff run` on signoff/vtc_core.toml, envdet_core.toml and gain_core.toml). The bias block and the test multiplexer are still schematics with estimated wire loads, and the nets between blocks keep their wire estimates in the analog top.
+
+| Block | Script | Size | What the drawing matches |
+|---|---|---|---|
+| vtc | layout/vtc.tcl | 159.1 × 128.4 um | starving devices in mirrored deep n-well tubs with dummies, timing capacitors in a common-centroid MIM array, comparators facing each other across one wiring channel |
+| envdet | layout/envdet.tcl | 157.7 × 94.2 um | signal and replica followers as two units each in a common-centroid row of six deep n-well tubs (dummy, A, B, B, A, dummy), sinks in one row with dummies, hold and coupling capacitors in one 22 um MIM row mirrored about the centre, gate resistors as mirrored serpentines, the `rf_in` lead between `vssa` guards on the signal side only |
+| gain | layout/gain.tcl | 49.4 × 90.3 um | pair units in a common-centroid quad (A B B A over B A A B) with dummies in one n-well on the tail, load serpentines interdigitated A B A B between dummies, tail mirror with its diodes among the tail units |
+
 ![Drawn VTC core](vtc_core.png)
 
-The VTC core (both channels) is drawn by one Magic Tcl script (layout/vtc.tcl) with the kit's device generators: the starving devices in mirrored deep n-well tubs with dummies, the timing capacitors as a common-centroid MIM array, and the comparators facing each other across one wiring channel. It is 161.1 × 129.4 um (20,844 um²), clean in Magic's and KLayout's DRC, matched to its schematic by netgen, and its extracted wiring totals 812 fF (`signoff run signoff/vtc_core.toml`). Its delays run 4.3 to 4.9 % over the schematic's at zero input, mostly through the comparators' first-stage outputs, and the core bench's span over 0 to 250 mV of p-well bias is at least 5.48 us (ff_hot, 2.0 V). The other blocks are not drawn.
+The VTC core's delays run 4.3 to 4.9 % over the schematic's at zero input, mostly through the comparators' first-stage outputs, and the core bench's span over 0 to 250 mV of p-well bias is given in the results table.
+
+![Drawn envelope detector](envdet_core.png)
+
+![Drawn gain stage](gain_core.png)
+
+The gain stage's extracted gain is within 0.02 % of the schematic's at every corner (2.77 at tt, 2.61 at ss_cold, 2.93 at ff_hot, block bench), and its pair n-well extracts at 147 fF against the 150 fF that the schematic assumed.
 
 ## Logic
 
@@ -135,4 +149,4 @@ The logic is reported apart from the analog current. The kit's stock OpenROAD fl
 
 ## Open items
 
-Every row of the specification is met. The bias block, the test multiplexer, the envelope detector and the gain stage are not drawn yet. They are simulated as schematics with estimated wire loads, and their own configurations, each one locked row on its block alone, stand in signoff/pending as blocks not yet drawn.
+Every row of the specification is met. The bias block and the test multiplexer are not drawn yet. They are simulated as schematics with estimated wire loads, and their own configurations, each one locked row on its block alone, stand in signoff/pending as blocks not yet drawn. The first conversion after power-up reads low through the trip level (doc/failures.md), which costs up to 40.22 us of wake latency at ff_hot, inside the 50 us limit.

@@ -109,10 +109,10 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 
 - Seen: with a 100 mV carrier present from the end of a 10 us supply ramp, frame 1, the first whole frame after the ramp, read 75 at tt against the threshold of 96, and wake set 50.32 us after the carrier started (limit 50 us). At ss_cold the same start read 104 and set in 30.32 us (wake deck with `start=0`, VTC core extracted, other blocks schematic, run on the detector as it was before this fix). The earlier phase sweeps started the carrier in frame 1 only, so they never saw this.
 - Cause: the followers' gate bias came only from the 50 nA of `ib_env`, which had to charge about 3.5 pF (the two 1 pF gate capacitors through 3.0 MOhm and the three sink gates) to about 0.8 V. In a probe of bias, detector, gain, tmux and VTC after a 10 us ramp the follower gates reached 0.5 V, where the followers start to conduct, only at about 31 us at tt and 47 us at ss_cold, and the detector read about a fifth of its settled difference before that (schematic, run outside the project and not committed).
-- Fix: a start-up boost in the detector. The supply ramp couples a 65 fF MIM capacitor's top plate (`kick`) up, an LVT NMOS follower from vdda lifts `ib_env` from it, and an NMOS mirrored from the sinks clears `kick` once the sinks carry current, after which none of the three carries current. The gate resistors went from six units to two a side (1.0 MOhm), so the gates follow `ib_env` within about 1 us. A larger kick capacitor (103 fF with a 2 um LVT device, or 134 fF) overshot `det_n` by 10 to 24 mV at tt and ff_hot, which only the 50 nA sinks can pull back, and a regular-Vt follower could not lift `ib_env` past about 0.82 V at ss_cold, where it settles at 0.88 V. With the boost the gates settle within 1 % in at most 11 us after the ramp at every corner at 0 and 70 C (row det_settle, startup bench), and the same carrier reads 124 in frame 1 at tt and 154 at ss_cold, setting wake in 30.32 us.
+- Fix: a start-up boost in the detector. The supply ramp couples a 65 fF MIM capacitor's top plate (`kick`) up, an LVT NMOS follower from vdda lifts `ib_env` from it, and an NMOS mirrored from the sinks clears `kick` once the sinks carry current, after which none of the three carries current. The gate resistors went from six units to two a side (1.0 MOhm), so the gates follow `ib_env` within about 1 us. A larger kick capacitor (103 fF with a 2 um LVT device, or 134 fF) overshot `det_n` by 10 to 24 mV at tt and ff_hot, which only the 50 nA sinks can pull back, and a regular-Vt follower could not lift `ib_env` past about 0.82 V at ss_cold, where it settles at 0.88 V. With the boost the gates settle within 1 % in at most 13.1 us after the ramp (ss_cold, 0 C) at every corner at 0 and 70 C (row det_settle, startup bench, detector extracted), and the same carrier reads 124 in frame 1 at tt and 154 at ss_cold, setting wake in 30.32 us.
 
 ## First conversion after power-up reads low
 
-- Seen: with the detector settled, a 100 mV carrier from the end of the supply ramp reads 124 in frame 1 at tt, against 159 to 161 in the frames after it, and a carrier that starts at frame 1's conversion start is not read by that frame (95), while one that starts at frame 2's is (112). The wake bench's slowest start therefore lies at frame 1's conversion start (`make start-sweep`, doc/records/start_sweep_tt.txt).
+- Seen: with the detector settled, a 100 mV carrier from the end of the supply ramp reads 123 in frame 1 at tt, against 157 to 158 in the frames after it, and a carrier that starts 0.2 us before frame 1's conversion start is not read by that frame (94), while one that starts at frame 2's conversion start is (110). The wake bench's slowest start therefore lies just before frame 1's conversion start (`make start-sweep`, doc/records/start_sweep_tt.txt, every drawn block extracted).
 - Cause: the trip level. Each comparator's trip hold capacitor (0.52 pF) follows `vtrip` until its comparator fires and then holds it. Frame 0 converts while the supply is still ramping, so both hold capacitors freeze near 0.5 V, and when the precharge of frame 1 reconnects them `vtrip` falls from 1.43 V to about 0.81 V and comes back through the 1.91 MOhm trip string over some 12 us, so the reference edge of frame 1 sees a higher trip level than the signal edge. The detector and gain outputs are settled by then (a copy of the wake deck with `start=0` saving the inner nodes, run outside the project and not committed; VTC extracted, other blocks schematic). In later frames the dip is about 17 mV.
-- Fix: not made here. A first frame after reset held in its precharge, so that the hold capacitors follow `vtrip` through it, or a larger trip capacitor on vdda, would remove it. Every wake row is met with it, and the start sweeps record its cost: at most 39.8 us from carrier start to wake, at ff_hot.
+- Fix: not made here. A first frame after reset held in its precharge, so that the hold capacitors follow `vtrip` through it, or a larger trip capacitor on vdda, would remove it. Every wake row is met with it, and the start sweeps record its cost: the slowest start at tt sets wake in 39.72 us, and at ff_hot a start 10.1 us after the ramp sets it in 40.22 us, 0.1 us over the 40 us and two clocks that the plan budgets and 9.8 us inside the limit (doc/records/start_sweep_ff_hot_fine.txt).

@@ -31,8 +31,12 @@ The detector therefore carries a start-up boost of three devices. C7 (65 fF MIM,
 
 The startup bench prints the time after the end of the ramp at which both follower gates are within 1 % of their final level (row det_settle, at most 20 us).
 
-## Carrier start phase
+## Carrier start
 
-The wake latency depends on where the carrier starts within a frame. A carrier that starts early in a conversion is read in part by that frame, and the slowest case is the one whose partial frame stays under the threshold, so the set waits for the next whole frame. `make phase-sweep` finds that case at each corner (doc/records/phase_sweep_*.txt, VTC core extracted, other blocks schematic).
+The wake latency depends on when the carrier starts. A carrier that starts early enough before a conversion is read by it, and the slowest case is the latest start that the next conversion no longer reads, so the set waits for one more whole frame. Because a carrier may be there as the supply comes up, `make start-sweep` starts the 100 mV carrier from the end of the 10 us supply ramp, over the first two frames and the settled ones, finer around each conversion start (frame k converts from 0.81 us + k·20 us, so 10.8, 30.8 and 50.8 us after the ramp ends).
 
-In the wake bench the 100 mV carrier starts in frame 1, 20.8 us after the supply ramp. The detector followers' gate bias comes up through megaohm resistors and is only on at about 29 us at tt and 44 us at ss_cold, so a carrier that starts with the frame 1 conversion reads only 79 at tt against the threshold of 96, and the slowest phase is 0, with wake set in 39.50 us. We keep that power-up case in the wake bench because it is slower than settled operation. With the detector settled the model finds the slowest phase at 1.75 us and wake set in 37.75 us (`make model-phase`, doc/records/model_phase_tt.txt). A start just before a conversion is taken by that conversion at tt and ss_cold and gives wake in about 19.6 us. At ff_hot the followers come up sooner and a start up to 0.35 us before a conversion is missed by it, so the slowest start there lies 0.35 us before a conversion, with wake set in 39.85 us (`make phase-sweep CORNER=ff_hot PHASE_TAG=_edge`, doc/records/phase_sweep_ff_hot_edge.txt). No single phase is the slowest at every corner, so the wake bench keeps phase 0 and the ff_hot case is recorded, 10.15 us inside the 50 us limit.
+- tt, every drawn block extracted (doc/records/start_sweep_tt.txt): frame 1 reads the carrier up to a start 10.55 us after the ramp (96) and not from 10.6 us (94), so the slowest start is 10.6 us with wake set in 39.72 us. A carrier from the end of the ramp sets wake in 30.32 us. In settled frames the edge lies later, about 1.5 us after a conversion start (31.3 us reads 105, 33 us reads 90), with wake in 37.3 us.
+- ss_cold (gain stage and VTC extracted, detector schematic, doc/records/start_sweep_ss_cold.txt and _fine): frame 1 reads up to 14.7 us, the slowest start is 15.0 us with 35.32 us.
+- ff_hot (same, doc/records/start_sweep_ff_hot.txt and _fine): frame 1 reads up to 10.0 us (96), the slowest start is 10.1 us with 40.22 us. In settled frames a carrier that starts at a conversion start is not read by it (91), with 39.5 us.
+
+The wake bench starts its carrier 10.6 us after the ramp, the slowest start at tt, so the typical row and every corner row judge that start. No single start is the slowest at every corner, and the ff_hot case stays a recorded run, 9.78 us inside the 50 us limit. Frame 1 is weaker than the settled frames because of the trip level's first-conversion dip, not the detector (doc/failures.md). The model does not carry that dip, so its start record finds the slowest start at 12.5 us with 37.78 us, and settled frames at 1.75 us after a conversion start with 37.75 us (`make model-start`, doc/records/model_start_tt.txt).

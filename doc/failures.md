@@ -115,4 +115,5 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 
 - Seen: with the detector settled, a 100 mV carrier from the end of the supply ramp reads 123 in frame 1 at tt, against 157 to 158 in the frames after it, and a carrier that starts 0.2 us before frame 1's conversion start is not read by that frame (94), while one that starts at frame 2's conversion start is (110). The wake bench's slowest start therefore lies just before frame 1's conversion start (`make start-sweep`, doc/records/start_sweep_tt.txt, every drawn block extracted).
 - Cause: the trip level. Each comparator's trip hold capacitor (0.52 pF) follows `vtrip` until its comparator fires and then holds it. Frame 0 converts while the supply is still ramping, so both hold capacitors freeze near 0.5 V, and when the precharge of frame 1 reconnects them `vtrip` falls from 1.43 V to about 0.81 V and comes back through the 1.91 MOhm trip string over some 12 us, so the reference edge of frame 1 sees a higher trip level than the signal edge. The detector and gain outputs are settled by then (a copy of the wake deck with `start=0` saving the inner nodes, run outside the project and not committed; VTC extracted, other blocks schematic). In later frames the dip is about 17 mV.
+- The model does not carry the dip, so its start record finds the slowest start later, at 12.5 us with 37.78 us (doc/records/model_start_tt.txt).
 - Fix: not made here. A first frame after reset held in its precharge, so that the hold capacitors follow `vtrip` through it, or a larger trip capacitor on vdda, would remove it. Every wake row is met with it, and the start sweeps record its cost: the slowest start at tt sets wake in 39.72 us, and at ff_hot a start 10.1 us after the ramp sets it in 40.22 us, 0.1 us over the 40 us and two clocks that the plan budgets and 9.8 us inside the limit (doc/records/start_sweep_ff_hot_fine.txt).

@@ -256,24 +256,24 @@ class Records(unittest.TestCase):
         self.assertEqual(records.first_waking([0.01, 0.02, 0.03], [(66, 0), (100, 1), (120, 1)]), 0.02)
         self.assertIsNone(records.first_waking([0.01, 0.02], [(66, 0), (80, 0)]))
 
-    def test_transistor_phases_from_the_sweep_table(self):
+    def test_transistor_starts_from_the_sweep_table(self):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         path = Path(folder.name) / "sweep.txt"
-        path.write_text("row wake_set, met\nphase_s set_us clear_us\n0.0 1.95e+01 62\n3.1e-06 3.64e+01 62\n")
-        self.assertEqual(records.transistor_phases(path), {0.0: 19.5, 3.1: 36.4})
-        self.assertEqual(records.transistor_phases(Path(folder.name) / "missing.txt"), {})
+        path.write_text("row wake_set, met\nstart_s set_us clear_us first_counts\n"
+                        "1.06e-05 3.97e+01 62 64,94,157,158,115\n"
+                        "0.0 3.03e+01 62 64,123,157,158,66\n"
+                        "1.2e-05 3.83e+01 62 64\n")
+        self.assertEqual(records.transistor_starts(path),
+                         {10.6: (39.7, 94), 0.0: (30.3, 123), 12.0: (38.3, None)})
+        self.assertEqual(records.transistor_starts(Path(folder.name) / "missing.txt"), {})
 
-    def test_transistor_first_counts_from_the_run_lines(self):
+    def test_transistor_starts_needs_the_table_header(self):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         path = Path(folder.name) / "sweep.txt"
-        path.write_text("wake tt phase=0.0: twake_clear=none, count_frame1=80, count_frame2=174 and 3 more\n"
-                        "wake tt phase=3.1e-06: count_frame10=70, count_frame1=75, set_us=36.4\n"
-                        "wake tt phase=4e-06: count_frame2=170\n"
-                        "phase_s set_us clear_us\n0.0 3.95e+01 62\n")
-        self.assertEqual(records.transistor_first_counts(path), {0.0: 80, 3.1: 75})
-        self.assertEqual(records.transistor_first_counts(Path(folder.name) / "missing.txt"), {})
+        path.write_text("phase_s set_us clear_us\n0.0 1.95e+01 62\n")
+        self.assertEqual(records.transistor_starts(path), {})
 
     def test_coil_carrier_builds_up_to_the_amplitude(self):
         lines = records.coil_carrier(1000.0, 0.1)

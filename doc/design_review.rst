@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before the first circuits and again after each change of the architecture, and the circuits were read and simulated twice more. Each finding below has the test or run that covers it and its present result. Results name the run that made them. "CI run" is `.ci/run` on a clean clone of commit f786664, in which both configurations end SIGNOFF PASS; the run at 94fd178 gives the same figures. The vtc cell in every bench of signoff/hulwake.toml is the extracted core, and the other blocks are schematics with estimated wire loads.
+The plan was read by reviewers who had no part in it, before the first circuits and again after each change of the architecture, and the circuits were read and simulated three more times. Each finding below has the test or run that covers it and its present result. Results name the run that made them. "CI run" is `.ci/run` on a clean clone of commit 7023789, in which every configuration ends SIGNOFF PASS. The VTC core, the envelope detector and the gain stage are extracted layouts in every bench of signoff/hulwake.toml, and the bias block, the multiplexer and the nets between blocks are schematics with estimated wire loads.
 
 Plan review
 -----------
@@ -39,12 +39,12 @@ Plan review
      - A carrier that starts 1 us after a conversion start is caught by that frame, so the bench missed the slowest phase.
      - medium
      - The wake bench uses the slowest phase of a recorded sweep.
-     - ``make phase-sweep`` at tt, ss_cold and ff_hot, 21 phases each (doc/records/phase_sweep_*.txt, extracted VTC core, half clocks). Result: the wake bench's first carrier frame starts 20.8 us after the supply ramp, while the detector's gate bias is still coming up, so a carrier that starts with that conversion is read only in part and the slowest phase is 0, set in 39.50 us, at tt and ss_cold. At ff_hot the detector is faster and a start up to 0.35 us before a conversion is not read by it, so the slowest start found there lies 0.35 us before a conversion, set in 39.85 us (doc/records/phase_sweep_ff_hot_edge.txt). The wake deck uses phase 0, the slowest at tt and ss_cold, and the ff_hot case stays a recorded run. The first sweep, on the first detector, found 3.1 us and 36.4 us.
+     - ``make start-sweep`` at tt, ss_cold and ff_hot, starting the carrier from the end of the 10 us supply ramp over the first two frames and settled ones (doc/records/start_sweep_*.txt). Result: at tt, with every drawn block extracted, frame 1 reads a carrier that starts up to 10.55 us after the ramp, so the slowest start is 10.6 us with wake set in 39.72 us, and the wake deck uses it. At ss_cold the slowest start found is 15.0 us (35.32 us) and at ff_hot 10.1 us (40.22 us), with the detector schematic. The earlier phase sweeps, which started the carrier in frame 1 only, found 39.50 us and missed the power-up case of finding C14.
    * - 6
      - A 100 mV carrier steers the pair only 56 to 71 %, so 100 mV does not reach 64 counts.
      - none
      - The 64 steps are the count's resolution, held by count_steps; the count spans carriers from about 10 to 200 mV.
-     - Count against carrier amplitude from the model (``make model-amplitude``, doc/records/model_amplitude_tt.txt, parameters fitted at tt, VTC core extracted). Result on half clocks: 65 at 5 and 10 mV, 96 from 52.6 mV, 159 at 100 mV, 285 at 250 mV, and 302 from about 500 mV.
+     - Count against carrier amplitude from the model (``make model-amplitude``, doc/records/model_amplitude_tt.txt, parameters fitted at tt, every drawn block extracted). Result on half clocks: 65 at 5 and 10 mV, 96 from 53.2 mV, 157 at 100 mV, 284 at 250 mV, and 302 from about 500 mV.
    * - 7
      - With the start-up gate on the wrong node, the zero-state run rests at leakage and settling judged against the current 200 us later passes at once.
      - high
@@ -105,7 +105,7 @@ Review of the first circuits
      - The count read the preset in every frame because both done lines were still high at the first counting clock.
      - high
      - Arming after a low sample (logic); comparator inner nodes cleared by vtc_reset (circuit).
-     - wake bench at tt. Result on half clocks: 164 and 168 in the full frames of the 100 mV carrier, 64 with no field and 65 to 66 with the 10 mV carrier, wake set in 39.50 us and clear over 62 us (CI run, extracted VTC core, carrier at phase 0). The comparators recover inside the precharge: release_high is 0 in the vtc bench at every corner and supply.
+     - wake bench at tt. Result on half clocks: 157 and 159 in the full frames of the 100 mV carrier, 64 with no field and 65 to 66 with the 10 mV carrier, wake set in 39.72 us and clear over 62 us (CI run, carrier at the slowest start). The comparators recover inside the precharge: release_high is 0 in the vtc bench at every corner and supply.
    * - C2
      - Two d_cosim instances of one image in a deck stop the second.
      - high
@@ -130,7 +130,7 @@ Review of the first circuits
      - The channel offset was 5.7 counts over 30 samples at tt.
      - high
      - Size the offset-setting devices for 3 counts.
-     - VTC, detector followers, sink mirror and gain pair resized, and on half clocks the followers once more to W40 L1. Whole path over 30 samples at tt (``make wake-mismatch``, doc/records/wake_mismatch_tt.txt, extracted VTC core): zero field 64.9 ± 5.1 LSB (6.08 sigma under 96), 10 mV 67.3 ± 5.0 LSB (5.70 sigma under 96), 100 mV 168.6 ± 10.5 LSB (6.92 sigma over 96).
+     - VTC, detector followers, sink mirror and gain pair resized, and on half clocks the followers once more to W40 L1. Whole path over 30 samples at tt (``make wake-mismatch``, doc/records/wake_mismatch_tt.txt, every drawn block extracted): zero field 62.8 ± 4.9 LSB (6.74 sigma under 96), 10 mV 64.2 ± 4.8 LSB (6.56 sigma under 96), 100 mV 157.0 ± 9.6 LSB (6.39 sigma over 96).
    * - C7
      - The logic rail followed a parameter that a supply sweep did not move.
      - low
@@ -196,22 +196,22 @@ Review of the built specification
      - The noise bench had no row, so CI never ran it.
      - low
      - Row noise_count: the front end's p-well noise from .noise times the delay gain measured in the same deck, over the LSB, at most 1 LSB rms.
-     - noise bench at every corner. Result: 0.27 LSB rms at tt (266 uV rms at a delay gain of 31.5 us/V), at most 0.31 LSB rms at ss_cold (CI run, schematic front end, an estimate from .noise).
+     - noise bench at every corner. Result: 0.24 LSB rms at tt (234 uV rms at a delay gain of 31.5 us/V), at most 0.28 LSB rms at ss_cold (CI run, detector and gain stage extracted, an estimate from .noise).
    * - C11
      - The model found its slowest carrier phase at 3.0 us, the transistors at 0.
      - medium
      - The model bench fits the detector's rise by least squares and its start-up after the supply ramp from a deck of its own, and the model's phase sweep is compared with the transistors'.
-     - ``make model-phase`` (doc/records/model_phase_tt.txt) against ``make phase-sweep CORNER=tt``. Result: the cause was the detector's start-up, not its onset; the model now finds the slowest phase at 0 with wake set in 39.5 us, as the transistors do, with set times within 0.005 us of theirs (two attempts in doc/failures.md).
+     - ``make model-start`` (doc/records/model_start_tt.txt) against ``make start-sweep CORNER=tt``. Result: the cause was the detector's start-up, not its onset, and the model then matched the transistors' slowest phase (two attempts in doc/failures.md). With the detector's start-up boost the transistors' detector comes up faster than the settled law right after the ramp, and their first conversion reads low through the trip level, which the model does not carry, so the model now finds the slowest start at 12.5 us after the ramp with 37.78 us against the transistors' 10.6 us with 39.72 us (doc/failures.md, "First conversion after power-up reads low").
    * - C12
      - The 30-sample record at tt predated the ramp clamp and the drawn core.
      - low
      - Remake it on the present circuit, in LSB, with the distance of each case from 96 in standard deviations.
-     - ``make wake-mismatch`` (doc/records/wake_mismatch_tt.txt, tb/wake_mismatch.py). Result: first remade, the 10 mV case lay 4.92 sigma under 96; with the followers at W40 L1 it lies 5.70 sigma under, zero field 6.08 sigma under and 100 mV 6.92 sigma over (doc/failures.md, "Wake margin under 5 sigma on half clocks").
+     - ``make wake-mismatch`` (doc/records/wake_mismatch_tt.txt, tb/wake_mismatch.py). Result: first remade, the 10 mV case lay 4.92 sigma under 96; with the followers at W40 L1 it lay 5.70 sigma under (doc/failures.md, "Wake margin under 5 sigma on half clocks"). Remade with the detector and the gain stage drawn: zero field 6.74 sigma under, 10 mV 6.56 sigma under and 100 mV 6.39 sigma over, so the drawn front end's offset is no worse than the schematic's (zero-field sigma 4.9 against 5.1 LSB).
    * - C13
      - The trip level follows vdda while each ramp holds its charge, so a supply step between the two edges moves that frame's count.
      - medium
      - Measured and stated in the datasheet; referencing the trip to the ramp's own start is later work.
-     - ``make supply-step`` at tt (tb/supply_step.sp, doc/records/supply_step_tt.txt, 100 mV carrier). Result: −0.43 and −0.50 LSB/mV for steps of +20 and −20 mV, −0.38 and −0.64 LSB/mV for +50 and −50 mV.
+     - ``make supply-step`` at tt (tb/supply_step.sp, doc/records/supply_step_tt.txt, 100 mV carrier, every drawn block extracted). Result: −0.45 and −0.50 LSB/mV for steps of +20 and −20 mV, −0.36 and −0.58 LSB/mV for +50 and −50 mV.
 
 Review of the signed-off circuit
 --------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before the first circuits and again after each change of the architecture, and the circuits were read and simulated three more times. Each finding below has the test or run that covers it and its present result. Results name the run that made them. "CI run" is `.ci/run` on a clean clone of commit 7023789, in which every configuration ends SIGNOFF PASS. The VTC core, the envelope detector and the gain stage are extracted layouts in every bench of signoff/hulwake.toml, and the bias block, the multiplexer and the nets between blocks are schematics with estimated wire loads.
+The plan was read by reviewers who had no part in it, before the first circuits and again after each change of the architecture, and the circuits were read and simulated three more times. Each finding below has the test or run that covers it and its present result. Results name the run that made them. "CI run" is `.ci/run` on a clean clone of commit fb747f7, in which every configuration ends SIGNOFF PASS (the run at 7023789 gives the same figures). The VTC core, the envelope detector and the gain stage are extracted layouts in every bench of signoff/hulwake.toml, and the bias block, the multiplexer and the nets between blocks are schematics with estimated wire loads.
 
 Plan review
 -----------

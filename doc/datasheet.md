@@ -56,7 +56,7 @@ In test mode (`test_mode` high) the signal p-well takes the tester level from `t
 
 ## Results
 
-Every row of the specification, with its limit, its worst figure over the corners and supplies it names, where that figure was found, and what it comes from. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.6 V, 0 C) and ff_hot (ff devices, low R and C, 2.0 V, 70 C); the VTC rows run at 1.6 and 2.0 V at each. Wherever a bench holds the VTC core, the envelope detector or the gain stage, it is the block's extracted layout (capacitance only); the bias block and the multiplexer are schematics with estimated wire loads, and so are the nets between blocks. The logic runs as RTL in Icarus through d_cosim. The figures are those of the CI run of `signoff run` on the four configurations (signoff/hulwake.toml, vtc_core.toml, envdet_core.toml and gain_core.toml) on a clean clone of commit 7023789, each of which ends SIGNOFF PASS.
+Every row of the specification, with its limit, its worst figure over the corners and supplies it names, where that figure was found, and what it comes from. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.6 V, 0 C) and ff_hot (ff devices, low R and C, 2.0 V, 70 C); the VTC rows run at 1.6 and 2.0 V at each. Wherever a bench holds the VTC core, the envelope detector or the gain stage, it is the block's extracted layout (capacitance only); the bias block and the multiplexer are schematics with estimated wire loads, and so are the nets between blocks. The logic runs as RTL in Icarus through d_cosim. The figures are those of the CI run of `signoff run` on the four configurations (signoff/hulwake.toml, vtc_core.toml, envdet_core.toml and gain_core.toml) on a clean clone of commit fb747f7, each of which ends SIGNOFF PASS (the run at 7023789 gives the same figures).
 
 | Row | Limit | Worst figure | Where | Bench | From |
 |---|---|---|---|---|---|

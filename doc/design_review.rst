@@ -34,7 +34,7 @@ Plan review
      - A fast ramp starts the beta multiplier through its gate capacitance alone, so a dead start-up circuit passes.
      - medium
      - The startup bench loads the bias with every client gate and adds a run from the zero-current state at full supply; the start-up branch current is printed.
-     - startup bench, both runs, at 0 C and 70 C. Result: at most 4.75 us (ss_cold at 70 C) over every corner, branch 2.0 to 3.7 nA once settled (CI run, schematic).
+     - startup bench, both runs, at 0 C and 70 C, on the drawn bias. The start-up branch current is read from copies of the start-up load and injector that see the drawn devices' terminal voltages, at the operating point. Result: see the CI run.
    * - 5
      - A carrier that starts 1 us after a conversion start is caught by that frame, so the bench missed the slowest phase.
      - medium
@@ -168,12 +168,12 @@ Review of the half-clock counter and the drawn blocks
      - Once a block is drawn its benches simulate the extracted layout, so a circuit fault planted only in the schematic would be caught as an LVS mismatch and not by its row.
      - medium
      - A circuit fault in a drawn block patches the block's schematic and its layout script alike.
-     - The starving-body fault patches both the vtc schematic and layout/vtc.tcl, and fails model_vtc_gain (CI run). The bias block is not drawn yet (signoff/pending, bias_core), so the start-up fault still patches its schematic alone, which the benches simulate, and fails ref_settle (CI run).
+     - The starving-body fault patches both the vtc schematic and layout/vtc.tcl, and fails model_vtc_gain (CI run). The drawn bias takes every device's nets from the schematic's netlist, and the channel beside the start-up injector already carries a pbias track for the start-up load, so the start-up fault's schematic patch is drawn as it is: its build makes the netlists and the layout, the extracted bias carries the injector's gate on pbias, and LVS matches (Magic and netgen on a patched copy). It fails ref_settle in signoff/hulwake.toml and bias_settle in signoff/bias_core.toml (``signoff run signoff/bias_core.toml``; CI run).
    * - 16
      - A unit set by R alone would give R_x/R = 2.5 and a longest delay 8.6 % over the present one.
      - low
      - R and R_x are drawn from one unit, 7 and 19 of it.
-     - The bias schematic holds 7 core and 19 trip units of one res_high_po_0p35 of length 100 (xschem/bias.sch), and vtc_longest is 16.99 us (CI run). The drawn bias is not built yet (signoff/pending, bias_core).
+     - layout/bias.tcl draws the 7 core and 19 trip units of one res_high_po_0p35 of length 100 in one interdigitated row with a common centroid and dummies, and Magic extracts each unit at L = 99.99 um, so R_x/R = 2.714 (design notes, "Bias resistor array"). vtc_longest with the bias drawn: see the CI run.
 
 Review of the built specification
 ---------------------------------

@@ -35,7 +35,7 @@ xvtc vdda 0 ib_vtc vtrip vtc_reset body_sig body_ref sig_done ref_done vtc
 Csig sig_done 0 5f
 Cref ref_done 0 5f
 
-.save v(vdda) v(vtc_reset) v(sig_done) v(ref_done) v(body_sig)
+.save v(vdda) v(vtc_reset) v(sig_done) v(ref_done) v(body_sig) v(vtrip)
 
 .control
 set num_threads=1
@@ -46,6 +46,12 @@ let half = v(vdda)[length(v(vdda)) - 1] / 2
 * later than the 19.5 us conversion window belongs to the next frame and is refused.
 let zero = -1
 let full = -1
+let trip = -1
+meas tran trip avg v(vtrip) from=25u to=30u
+if trip > 0
+  let trip_mv = trip * 1e3
+  echo "vtrip_mv = $&trip_mv"
+end
 meas tran zero trig v(vtc_reset) val=$&half fall=1 td=30u targ v(sig_done) val=$&half rise=1 td=30.5u
 meas tran full trig v(vtc_reset) val=$&half fall=1 td=50u targ v(sig_done) val=$&half rise=1 td=50.5u
 if zero > 0 & zero < 19.5e-6

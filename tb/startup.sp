@@ -15,7 +15,8 @@ Vsupply supply 0 DC {vdd} PWL(0 {vstart} 10u {vdd})
 Rsupply supply vdda 5
 
 * BIAS AND ITS CLIENTS
-xbias vdda 0 ib_env ib_gain ib_vtc vtrip bias
+xbias vdda 0 ib_env ib_gain ib_vtc_out vtrip bias
+Vivtc ib_vtc_out ib_vtc 0
 xenvdet vdda 0 rf_in ib_env det_p det_n envdet
 xgain vdda 0 ib_gain det_p det_n gain_p gain_n gain
 xtmux vdda 0 test_sel gain_p gain_n test_in body_sig body_ref tmux
@@ -32,14 +33,28 @@ cw_ib_gain ib_gain 0 15f
 cw_ib_vtc ib_vtc 0 25f
 cw_vtrip vtrip 0 25f
 
+* START-UP BRANCH REPLICA
+* Device currents inside the drawn bias can't be probed, so a copy of the start-up load
+* and of the injector sees its device's terminal voltages through unity buffers, and a
+* 0 V source reads each copy's drain current. It is read at the operating point, at full
+* supply: in the transient of the drawn bias the copies read up to 12 nA where the
+* operating point and the schematic's own devices give 2.5 nA.
+Eload_gate load_gate 0 xbias.pbias 0 1
+Eload_drain load_drain 0 xbias.startup_gate 0 1
+Vload load_drain load_sense 0
+XMload load_sense load_gate vdda vdda sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Einject_gate inject_gate 0 xbias.startup_gate 0 1
+Einject_drain inject_drain 0 xbias.nbias 0 1
+Vinject inject_drain inject_sense 0
+XMinject inject_sense inject_gate vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ZERO-CURRENT STATE
 * The ramp run keeps zero_state=0, so these are the 0 V that it starts from anyway.
 .ic v(vdda)={vstart} v(xbias.pbias)={vstart} v(xbias.nbias)=0 v(xbias.ncas)=0
 
 * PROBES
-.save @m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id]
+.save i(Vivtc) i(Vload) i(Vinject)
 .save v(xenvdet.gate_p) v(xenvdet.gate_n)
-.save @m.xbias.xmstart_load.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmstart_inject.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -50,12 +65,13 @@ let band = 0.01
 
 * AFTER A 10 US RAMP
 op
-let iref = abs(@m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id])
+let iref = abs(i(Vivtc))
 set iref_ramp = $&iref
+let istart = abs(i(Vload)) + abs(i(Vinject))
+set startup_op = $&istart
 tran 0.1u $&tstop 0 0.1u
 let iref = $iref_ramp
-let ivtc = abs(@m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id])
-let istart = abs(@m.xbias.xmstart_load.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmstart_inject.msky130_fd_pr__pfet_01v8[id])
+let ivtc = abs(i(Vivtc))
 let outside = abs(ivtc - iref) gt band*iref
 let last = length(time) - 1
 let settle = vecmax(time*outside) - ramp
@@ -66,8 +82,6 @@ if iref lt 10n or time[last] lt 0.999*tstop or outside[last] gt 0
   let settle = tstop
 end
 set settle_ramp = $&settle
-let startup = istart[last]
-set startup_ramp = $&startup
 
 * DETECTOR GATE BIAS AFTER THE RAMP
 * Settled once both follower gates stay within 1 % of their level at the end of the run.
@@ -90,12 +104,11 @@ set det_gate_ramp = $&det_gate
 alterparam zero_state=1
 reset
 op
-let iref = abs(@m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id])
+let iref = abs(i(Vivtc))
 set iref_zero = $&iref
 tran 0.1u $&tstop 0 0.1u uic
 let iref = $iref_zero
-let ivtc = abs(@m.xbias.xmvtc1.msky130_fd_pr__pfet_01v8[id] + @m.xbias.xmvtc2.msky130_fd_pr__pfet_01v8[id])
-let istart = abs(@m.xbias.xmstart_load.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmstart_inject.msky130_fd_pr__pfet_01v8[id])
+let ivtc = abs(i(Vivtc))
 let outside = abs(ivtc - iref) gt band*iref
 let last = length(time) - 1
 let settle = vecmax(time*outside)
@@ -111,11 +124,7 @@ if settle_ramp_us gt settle_zero_us
   let settle_us = settle_ramp_us
 end
 let iref_na = 1e9*$iref_ramp
-let startup_zero = istart[last]
-let startup_na = 1e9*startup_zero
-if $startup_ramp gt startup_zero
-  let startup_na = 1e9*$startup_ramp
-end
+let startup_na = 1e9*$startup_op
 let det_settle_us = 1e6*$det_settle_ramp
 let det_gate_mv = $det_gate_ramp
 print settle_us settle_ramp_us settle_zero_us iref_na startup_na det_settle_us det_gate_mv

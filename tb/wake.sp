@@ -22,7 +22,7 @@ hulwake whole path from the coil: 100 mV carrier, field off, 10 mV carrier, logi
 * the sweeps at ss_cold and ff_hot are recorded beside it. The carrier is
 * given 56 us to set wake. After it is removed, three
 * frames pass with no field, and the 10 mV carrier starts for 62 us.
-.param ramp=10u start=10.6u
+.param ramp=10u start=10.75u
 .param ton_hi={ramp+start} ton_off={ton_hi+3*tframe} ton_lo={ton_hi+6*tframe}
 .param set_window=56u clear_window=62u tstop={ton_lo+clear_window}
 

@@ -128,13 +128,15 @@ The trip level follows vdda while each ramp holds its own charge, so a supply st
 
 ## Layout
 
-Three blocks are drawn, each by one Magic Tcl script with the kit's device generators, and each extracted netlist (capacitance only) replaces its schematic in every bench of signoff/hulwake.toml. Each block is clean in Magic's and KLayout's DRC and matches its schematic in netgen, and has a configuration of its own with one row on the block alone (`signoff run` on signoff/vtc_core.toml, envdet_core.toml and gain_core.toml). The bias block and the test multiplexer are still schematics with estimated wire loads, and the nets between blocks keep their wire estimates in the analog top.
+Every analog block is drawn, each by one Magic Tcl script with the kit's device generators, and each extracted netlist (capacitance only) replaces its schematic in every bench of signoff/hulwake.toml. Each block is clean in Magic's and KLayout's DRC and matches its schematic in netgen, and has a configuration of its own with one row on the block alone (`signoff run` on signoff/vtc_core.toml, envdet_core.toml, gain_core.toml, bias_core.toml and tmux_core.toml). The nets between blocks keep their wire estimates in the analog top until a drawn top level replaces them.
 
 | Block | Script | Size | What the drawing matches |
 |---|---|---|---|
 | vtc | layout/vtc.tcl | 159.1 × 128.4 um | starving devices in mirrored deep n-well tubs with dummies, timing capacitors in a common-centroid MIM array, comparators facing each other across one wiring channel |
 | envdet | layout/envdet.tcl | 157.7 × 94.2 um | signal and replica followers as two units each in a common-centroid row of six deep n-well tubs (dummy, A, B, B, A, dummy), sinks in one row with dummies, hold and coupling capacitors in one 22 um MIM row mirrored about the centre, gate resistors as mirrored serpentines, the `rf_in` lead between `vssa` guards on the signal side only |
 | gain | layout/gain.tcl | 49.4 × 90.3 um | pair units in a common-centroid quad (A B B A over B A A B) with dummies in one n-well on the tail, load serpentines interdigitated A B A B between dummies, tail mirror with its diodes among the tail units |
+| bias | layout/bias.tcl | 101.4 × 95.6 um | the beta multiplier's unit at the centre of its eight K devices in one row with dummies, the nbias outputs centred above it, the PMOS mirror symmetric about its middle unit (outputs, reference and diode pairs), the 7 core and 19 trip resistor units interdigitated on one centroid with three dummies, the trip capacitor beside the array, the start-up devices at the ends of the loop's rows |
+| tmux | layout/tmux.tcl | 11.2 × 17.6 um | the select inverter, then the test, signal and reference gates and the reference well's pull-down in one row of columns (PMOS over NMOS), inputs entering on the left and the p-well outputs leaving on the right toward the VTC |
 
 ![Drawn VTC core](vtc_core.png)
 
@@ -145,6 +147,12 @@ The VTC core's delays run 4.3 to 4.9 % over the schematic's at zero input, mostl
 ![Drawn gain stage](gain_core.png)
 
 The gain stage's extracted gain is within 0.02 % of the schematic's at every corner (2.77 at tt, 2.61 at ss_cold, 2.93 at ff_hot, block bench), and its pair n-well extracts at 147 fF against the 150 fF that the schematic assumed.
+
+![Drawn bias block](bias_core.png)
+
+The bias resistor's order and why it tracks are in the design notes ("Bias resistor array"). Every unit of both strings extracts at 99.99 um, so the drawn R_x/R is 19/7 = 2.714.
+
+![Drawn test multiplexer](tmux_core.png)
 
 ## Logic
 

@@ -23,6 +23,19 @@ The corners do not scale the delay by R·C alone, because the comparator's early
 
 The span at tt is 7.44 us at 1.6 V and 7.17 us at 2.0 V, 56 % of the zero-input delay. The body effect in weak inversion moves the current as exp(ΔV_T/(n·V_t)), so the span fraction falls as the temperature rises. At 70 C V_t is 14 % larger than at 27 C, and we carry a fraction near 50 % to ff_hot as an estimate. That gives about 4.8 us at ff_hot and 2.0 V against the bench's 5.22 us, so the hand figure is pessimistic by about 9 %, and the fast end has only 4 % over its 5.0 us budget. The slow end has 1.3 us to spare against the 17.5 us budget on the schematic. The extracted core's delays are 18 to 22 % longer than the schematic's until its wiring is tightened, which spends that margin and more.
 
+## Bias resistor array
+
+The zero-input delay keeps its 2·C_t·R_x form only while the trip string R_x and the bias resistor R move together, because the trip level is I_x·R_x with I_x set by the beta multiplier through R. We therefore draw both from one unit, the kit's res_high_po_0p35 at L = 100 um folded into three fingers, and place the 7 core units (C) and the 19 trip units (T) in one row of 29 slots with dummies (D) at both ends:
+
+```
+slot  0         5         10        15        20        25     28
+      D T C T T T C T T T C T T C D T T T T C T T C T T T C T D
+```
+
+The core units sit at slots 2, 6, 10, 13, 19, 22 and 26 and the trip units fill the rest, so both strings have their centroid at slot 14. With 26 units on consecutive slots the seven core positions would have to sum to a half-integer for the centroids to meet, so slot 14 holds a third dummy. A linear gradient of sheet resistance or width across the row then moves R and R_x by the same fraction, and every unit has a resistor unit or a dummy of the same shape on both sides, so the etch sees the same surroundings. Each string is wired in series along the row, with neighbours linked on metal1 and the links that pass over units of the other string on metal2 (trip) and metal3 (core).
+
+Magic extracts every one of the 26 units at L = 99.99 um and W = 0.35 um (`make layout-lvs-bias`), so the drawn R_x/R is 19/7 = 2.714, the ratio that the vtc bench's delays rest on (design-review finding 16). The three dummies have both heads on vssa.
+
 ## Detector start-up
 
 A carrier may already be at the coil when the supply comes up, so the followers' gate bias must be there within the first frame after the ramp. The bias reaches the gates from `ib_env`, whose node carries the gate bias stack, the three sink gates and, through the gate resistors, the two 1 pF gate capacitors, about 3.5 pF in all at some 0.8 V. The 50 nA of `ib_env` alone charges that in about 55 us, and the followers only conduct once their gates pass about 0.5 V, which took 31 us at tt and 47 us at ss_cold after a 10 us ramp (doc/failures.md).

@@ -34,17 +34,17 @@ Plan review
      - A fast ramp starts the beta multiplier through its gate capacitance alone, so a dead start-up circuit passes.
      - medium
      - The startup bench loads the bias with every client gate and adds a run from the zero-current state at full supply; the start-up branch current is printed.
-     - startup bench, both runs, at 0 C and 70 C, on the drawn bias. The start-up branch current is read from copies of the start-up load and injector that see the drawn devices' terminal voltages, at the operating point. Result: see the CI run.
+     - startup bench, both runs, at 0 C and 70 C, on the drawn bias. The start-up branch current is read from copies of the start-up load and injector that see the drawn devices' terminal voltages, at the operating point. Result: at most 6.20 us (ss_cold at 0 C) over every corner, branch 2.0 to 3.7 nA once settled (CI run, every block extracted); the drawn bias alone with its clients' schematics settles in at most 6.30 us (row bias_settle, signoff/bias_core.toml).
    * - 5
      - A carrier that starts 1 us after a conversion start is caught by that frame, so the bench missed the slowest phase.
      - medium
      - The wake bench uses the slowest phase of a recorded sweep.
-     - ``make start-sweep`` at tt, ss_cold and ff_hot, starting the carrier from the end of the 10 us supply ramp over the first two frames and settled ones (doc/records/start_sweep_*.txt). Result: at tt, with every drawn block extracted, frame 1 reads a carrier that starts up to 10.55 us after the ramp, so the slowest start is 10.6 us with wake set in 39.72 us, and the wake deck uses it. At ss_cold the slowest start found is 15.0 us (35.32 us) and at ff_hot 10.1 us (40.22 us), with the detector schematic. The earlier phase sweeps, which started the carrier in frame 1 only, found 39.50 us and missed the power-up case of finding C14.
+     - ``make start-sweep`` at tt, ss_cold and ff_hot, starting the carrier from the end of the 10 us supply ramp over the first two frames and settled ones (doc/records/start_sweep_*.txt). Result, with every block extracted: at tt frame 1 reads a carrier that starts up to 10.7 us after the ramp, so the slowest start is 10.75 us with wake set in 39.57 us, and the wake deck uses it. At ss_cold the slowest start found is 35 us (35.32 us) and at ff_hot 10.0 us (40.32 us). The earlier phase sweeps, which started the carrier in frame 1 only, found 39.50 us and missed the power-up case of finding C14.
    * - 6
      - A 100 mV carrier steers the pair only 56 to 71 %, so 100 mV does not reach 64 counts.
      - none
      - The 64 steps are the count's resolution, held by count_steps; the count spans carriers from about 10 to 200 mV.
-     - Count against carrier amplitude from the model (``make model-amplitude``, doc/records/model_amplitude_tt.txt, parameters fitted at tt, every drawn block extracted). Result on half clocks: 65 at 5 and 10 mV, 96 from 53.2 mV, 157 at 100 mV, 284 at 250 mV, and 302 from about 500 mV.
+     - Count against carrier amplitude from the model (``make model-amplitude``, doc/records/model_amplitude_tt.txt, parameters fitted at tt, VTC core, detector and gain stage extracted, bias and multiplexer schematic). Result on half clocks: 65 at 5 and 10 mV, 96 from 53.2 mV, 157 at 100 mV, 284 at 250 mV, and 302 from about 500 mV.
    * - 7
      - With the start-up gate on the wrong node, the zero-state run rests at leakage and settling judged against the current 200 us later passes at once.
      - high
@@ -130,7 +130,7 @@ Review of the first circuits
      - The channel offset was 5.7 counts over 30 samples at tt.
      - high
      - Size the offset-setting devices for 3 counts.
-     - VTC, detector followers, sink mirror and gain pair resized, and on half clocks the followers once more to W40 L1. Whole path over 30 samples at tt (``make wake-mismatch``, doc/records/wake_mismatch_tt.txt, every drawn block extracted): zero field 62.8 ± 4.9 LSB (6.74 sigma under 96), 10 mV 64.2 ± 4.8 LSB (6.56 sigma under 96), 100 mV 157.0 ± 9.6 LSB (6.39 sigma over 96).
+     - VTC, detector followers, sink mirror and gain pair resized, and on half clocks the followers once more to W40 L1. Whole path over 30 samples at tt (``make wake-mismatch``, doc/records/wake_mismatch_tt.txt, VTC core, detector and gain stage extracted, bias and multiplexer schematic): zero field 62.8 ± 4.9 LSB (6.74 sigma under 96), 10 mV 64.2 ± 4.8 LSB (6.56 sigma under 96), 100 mV 157.0 ± 9.6 LSB (6.39 sigma over 96).
    * - C7
      - The logic rail followed a parameter that a supply sweep did not move.
      - low
@@ -173,7 +173,7 @@ Review of the half-clock counter and the drawn blocks
      - A unit set by R alone would give R_x/R = 2.5 and a longest delay 8.6 % over the present one.
      - low
      - R and R_x are drawn from one unit, 7 and 19 of it.
-     - layout/bias.tcl draws the 7 core and 19 trip units of one res_high_po_0p35 of length 100 in one interdigitated row with a common centroid and dummies, and Magic extracts each unit at L = 99.99 um, so R_x/R = 2.714 (design notes, "Bias resistor array"). vtc_longest with the bias drawn: see the CI run.
+     - layout/bias.tcl draws the 7 core and 19 trip units of one res_high_po_0p35 of length 100 in one interdigitated row with a common centroid and dummies, and Magic extracts each unit at L = 99.99 um, so R_x/R = 2.714 (design notes, "Bias resistor array"). With the bias drawn vtc_longest is 16.99 us at ss_cold and 1.6 V, as with its schematic (CI run).
 
 Review of the built specification
 ---------------------------------
@@ -211,7 +211,7 @@ Review of the built specification
      - The trip level follows vdda while each ramp holds its charge, so a supply step between the two edges moves that frame's count.
      - medium
      - Measured and stated in the datasheet; referencing the trip to the ramp's own start is later work.
-     - ``make supply-step`` at tt (tb/supply_step.sp, doc/records/supply_step_tt.txt, 100 mV carrier, every drawn block extracted). Result: −0.45 and −0.50 LSB/mV for steps of +20 and −20 mV, −0.36 and −0.58 LSB/mV for +50 and −50 mV.
+     - ``make supply-step`` at tt (tb/supply_step.sp, doc/records/supply_step_tt.txt, 100 mV carrier, VTC core, detector and gain stage extracted, bias and multiplexer schematic). Result: −0.45 and −0.50 LSB/mV for steps of +20 and −20 mV, −0.36 and −0.58 LSB/mV for +50 and −50 mV.
 
 Review of the signed-off circuit
 --------------------------------
@@ -229,7 +229,7 @@ Review of the signed-off circuit
      - A 100 mV carrier already present as the supply comes up set wake 57.5 us after it started at tt, because the followers' gate bias was charged by the 50 nA of ``ib_env`` alone, and the phase sweeps never started the carrier in frame 0.
      - high
      - A start-up boost in the detector (a ramp-coupled kick capacitor, an LVT follower that lifts ``ib_env`` and a device that clears the kick once the sinks conduct) and two gate resistor units a side instead of six. The wake deck runs a 10 us supply ramp and its carrier starts at the slowest start of a sweep that begins at the end of the ramp.
-     - Row det_settle (startup bench, at every corner at 0 and 70 C): the follower gates settle within 1 % in at most 13.1 us after the ramp (ss_cold, 0 C; detector extracted, ``signoff sim`` of the startup bench, and in the CI run). The wake deck with the carrier from the end of the ramp read 75 in frame 1 at tt and set wake in 50.32 us before the fix, and reads 123 and sets it in 30.32 us after it. ``make start-sweep`` at tt with every drawn block extracted (27 starts from 0 to 50.8 us, doc/records/start_sweep_tt.txt): slowest start 10.6 us after the ramp, wake set in 39.72 us, which the wake deck uses. At ss_cold the slowest start found is 15.0 us (35.32 us) and at ff_hot 10.1 us (40.22 us) (doc/records/start_sweep_ss_cold*.txt and start_sweep_ff_hot*.txt, gain stage and VTC extracted, detector schematic). The first conversion after power-up still reads low through the trip level, not the detector (doc/failures.md, "First conversion after power-up reads low").
+     - Row det_settle (startup bench, at every corner at 0 and 70 C): the follower gates settle within 1 % in at most 13.1 us after the ramp (ss_cold, 0 C; detector extracted, ``signoff sim`` of the startup bench, and in the CI run). The wake deck with the carrier from the end of the ramp read 75 in frame 1 at tt and set wake in 50.32 us before the fix, and reads 123 and sets it in 30.32 us after it. ``make start-sweep`` at tt with every block extracted (27 starts from 0 to 50.8 us, doc/records/start_sweep_tt.txt): slowest start 10.75 us after the ramp, wake set in 39.57 us, which the wake deck uses. At ss_cold the slowest start found is 35 us (35.32 us) and at ff_hot 10.0 us (40.32 us) (doc/records/start_sweep_ss_cold.txt and start_sweep_ff_hot.txt, every block extracted). The first conversion after power-up still reads low through the trip level, not the detector (doc/failures.md, "First conversion after power-up reads low").
    * - C15
      - The datasheet and design notes gave R_x as 2.11 MOhm and the unit as about 111 kOhm.
      - medium

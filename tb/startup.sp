@@ -10,6 +10,11 @@ hulwake bias start-up and settling
 .param zero_state=0
 .param vstart={zero_state*vdd}
 
+* Gear integration, because the trapezoidal rule rings in the current through the
+* ib_vtc sense source at the supply's breakpoint (1 to 2 % at 10 us in the run from
+* zero current, which held its settling time at exactly 10 us).
+.option method=gear
+
 * SUPPLY
 Vsupply supply 0 DC {vdd} PWL(0 {vstart} 10u {vdd})
 Rsupply supply vdda 5

@@ -48,8 +48,12 @@ The startup bench prints the time after the end of the ramp at which both follow
 
 The wake latency depends on when the carrier starts. A carrier that starts early enough before a conversion is read by it, and the slowest case is the latest start that the next conversion no longer reads, so the set waits for one more whole frame. Because a carrier may be there as the supply comes up, `make start-sweep` starts the 100 mV carrier from the end of the 10 us supply ramp, over the first two frames and the settled ones, finer around each conversion start (frame k converts from 0.81 us + k·20 us, so 10.8, 30.8 and 50.8 us after the ramp ends).
 
-- tt, every drawn block extracted (doc/records/start_sweep_tt.txt): frame 1 reads the carrier up to a start 10.55 us after the ramp (96) and not from 10.6 us (94), so the slowest start is 10.6 us with wake set in 39.72 us. A carrier from the end of the ramp sets wake in 30.32 us. In settled frames the edge lies later, about 1.5 us after a conversion start (31.3 us reads 105, 33 us reads 90), with wake in 37.3 us.
-- ss_cold (gain stage and VTC extracted, detector schematic, doc/records/start_sweep_ss_cold.txt and _fine): frame 1 reads up to 14.7 us, the slowest start is 15.0 us with 35.32 us.
-- ff_hot (same, doc/records/start_sweep_ff_hot.txt and _fine): frame 1 reads up to 10.0 us (96), the slowest start is 10.1 us with 40.22 us. In settled frames a carrier that starts at a conversion start is not read by it (91), with 39.5 us.
+Every block is drawn and extracted in these sweeps.
 
-The wake bench starts its carrier 10.6 us after the ramp, the slowest start at tt, so the typical row and every corner row judge that start. No single start is the slowest at every corner, and the ff_hot case stays a recorded run, 9.78 us inside the 50 us limit. Frame 1 is weaker than the settled frames because of the trip level's first-conversion dip, not the detector (doc/failures.md). The model does not carry that dip, so its start record finds the slowest start at 12.5 us with 37.78 us, and settled frames at 1.75 us after a conversion start with 37.75 us (`make model-start`, doc/records/model_start_tt.txt).
+- tt (doc/records/start_sweep_tt.txt): frame 1 reads the carrier up to a start 10.7 us after the ramp (96) and not from 10.75 us (95), so the slowest start is 10.75 us with wake set in 39.57 us. A carrier from the end of the ramp sets wake in 30.32 us. In settled frames the edge lies about 1.5 us after a conversion start (32 us reads 99, 33 us reads 90), with wake in 37.3 us.
+- ss_cold (doc/records/start_sweep_ss_cold.txt): frame 1 reads up to 15.5 us (97), and the slowest start found is 35 us, in settled frames, with 35.32 us.
+- ff_hot (doc/records/start_sweep_ff_hot.txt): frame 1 reads up to 9.8 us (97) and not from 10.0 us (95), so the slowest start is 10.0 us with 40.32 us. In settled frames a carrier that starts at a conversion start is not read by it (91), with 39.52 us.
+
+With the bias drawn the edge at tt moved from 10.55 to 10.7 us and at ff_hot from 10.0 to 9.8 us, against the sweeps with the bias schematic.
+
+The wake bench starts its carrier 10.75 us after the ramp, the slowest start at tt, so the typical row and every corner row judge that start. No single start is the slowest at every corner, and the ff_hot case stays a recorded run, 9.68 us inside the 50 us limit. Frame 1 is weaker than the settled frames because of the trip level's first-conversion dip, not the detector (doc/failures.md). The model does not carry that dip, so its start record finds the slowest start at 12.5 us with 37.78 us, and settled frames at 1.75 us after a conversion start with 37.75 us (`make model-start`, doc/records/model_start_tt.txt).

@@ -113,13 +113,16 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 
 ## First conversion after power-up reads low
 
-- Seen: with the detector settled, a 100 mV carrier from the end of the supply ramp reads 123 in frame 1 at tt, against 157 to 158 in the frames after it, and a carrier that starts 0.2 us before frame 1's conversion start is not read by that frame (94), while one that starts at frame 2's conversion start is (110). The wake bench's slowest start therefore lies just before frame 1's conversion start (`make start-sweep`, doc/records/start_sweep_tt.txt, every drawn block extracted).
+- Seen: with the detector settled, a 100 mV carrier from the end of the supply ramp reads 123 in frame 1 at tt, against 157 to 158 in the frames after it, and a carrier that starts 0.2 us before frame 1's conversion start is not read by that frame (94), while one that starts at frame 2's conversion start is (110). The wake bench's slowest start therefore lies just before frame 1's conversion start (`make start-sweep`, doc/records/start_sweep_tt.txt, VTC core, detector and gain stage extracted, bias and multiplexer schematic).
 - Cause: the trip level. Each comparator's trip hold capacitor (0.52 pF) follows `vtrip` until its comparator fires and then holds it. Frame 0 converts while the supply is still ramping, so both hold capacitors freeze near 0.5 V, and when the precharge of frame 1 reconnects them `vtrip` falls from 1.43 V to about 0.81 V and comes back through the 1.91 MOhm trip string over some 12 us, so the reference edge of frame 1 sees a higher trip level than the signal edge. The detector and gain outputs are settled by then (a copy of the wake deck with `start=0` saving the inner nodes, run outside the project and not committed; VTC extracted, other blocks schematic). In later frames the dip is about 17 mV.
 - The model does not carry the dip, so its start record finds the slowest start later, at 12.5 us with 37.78 us (doc/records/model_start_tt.txt).
-- Fix: not made here. A first frame after reset held in its precharge, so that the hold capacitors follow `vtrip` through it, or a larger trip capacitor on vdda, would remove it. Every wake row is met with it, and the start sweeps record its cost: the slowest start at tt sets wake in 39.72 us, and at ff_hot a start 10.1 us after the ramp sets it in 40.22 us, 0.1 us over the 40 us and two clocks that the plan budgets and 9.8 us inside the limit (doc/records/start_sweep_ff_hot_fine.txt).
+- Fix: not made here. A first frame after reset held in its precharge, so that the hold capacitors follow `vtrip` through it, or a larger trip capacitor on vdda, would remove it. Every wake row is met with it, and the start sweeps record its cost: the slowest start at tt sets wake in 39.57 us, and at ff_hot a start 10.0 us after the ramp sets it in 40.32 us, 0.2 us over the 40 us and two clocks that the plan budgets and 9.68 us inside the limit (doc/records/start_sweep_ff_hot.txt, every block extracted).
 
 ## Start-up bench blind to the drawn bias
 
 - Seen: with the bias drawn, every run of the startup bench ended in ngspice errors ("iref_ramp equals what?"), so bias_settle gave no value at any corner (`signoff run signoff/bias_core.toml`).
 - Cause: the bench read the reference and the start-up branch from device currents inside the bias (`@m.xbias.xmvtc1...[id]`), and the extracted netlist names its devices by number.
 - Fix: a 0 V source in the `ib_vtc` lead reads the reference, and copies of the start-up load and injector outside the block, driven through unity buffers from the drawn devices' own nets (`pbias`, `startup_gate`, `nbias`), read the start-up branch. The copies are read at the operating point, because in the transient of the drawn bias they read 9 to 12 nA where the operating point gives 2.5 nA with the same node voltages within 2 uV, while on the schematic the copies and the devices agree within 0.02 nA (tt, 0 C, decks run outside the project and not committed).
+- Seen next: with the 0 V source in the `ib_vtc` lead, the run from zero current settled at exactly 10 us at four of six corners, and ref_settle read 10 us against 4.75 us before (CI run of 2d63203).
+- Cause: the trapezoidal rule rang in the sensed current at the supply source's breakpoint at 10 us, about 2 nA in 107 nA, outside the 1 % band for one step.
+- Fix: the startup deck integrates with Gear's method. ref_settle then reads at most 6.20 us (ss_cold, 0 C) and the run from zero current 4.1 to 5.8 us (`signoff sim signoff/hulwake.toml startup`, every block extracted).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, before the first circuits and again after each change of the architecture, and the circuits were read and simulated three more times. Each finding below has the test or run that covers it and its present result. Results name the run that made them. "CI run" is `.ci/run` on a clean clone of commit fb747f7, in which every configuration ends SIGNOFF PASS (the run at 7023789 gives the same figures). The VTC core, the envelope detector and the gain stage are extracted layouts in every bench of signoff/hulwake.toml, and the bias block, the multiplexer and the nets between blocks are schematics with estimated wire loads.
+The plan was read by reviewers who had no part in it, before the first circuits and again after each change of the architecture, and the circuits were read and simulated three more times. Each finding below has the test or run that covers it and its present result. Results name the run that made them. "CI run" is `.ci/run` on a clean clone of commit cae5ac7, in which every configuration ends SIGNOFF PASS (the run at 2d63203 gives the same figures but for the startup bench's, see doc/failures.md). Every analog block is its extracted layout in every bench of signoff/hulwake.toml, and the nets between blocks carry estimated wire loads.
 
 Plan review
 -----------
@@ -54,7 +54,7 @@ Plan review
      - A counter that runs only from the signal edge to the reference edge reads 0 for a part with a -5 count offset, so full input gives 63 steps.
      - medium
      - The counter starts at a preset and counts up or down; the preset is 64 on half clocks.
-     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures. Over the 8 mismatch samples at ff_hot and 2.0 V every sample reads 64 steps, with zero-input counts from 60 to 67 and a smallest increment of 1 LSB in samples 1 and 6 and 2 LSB in the rest (CI run, extracted VTC core). On whole clocks the worst sample had read 60.
+     - Logic bench cases with the reference edge first; row count_steps_mismatch. Result: logic bench 0 failures. Over the 8 mismatch samples at ff_hot and 2.0 V every sample reads 64 steps, with zero-input counts from 62 to 69 and a smallest increment of 1 LSB in samples 1, 2 and 6 and 2 LSB in the rest (CI run). On whole clocks the worst sample had read 60.
 
 Review of the changed plan
 --------------------------
@@ -105,7 +105,7 @@ Review of the first circuits
      - The count read the preset in every frame because both done lines were still high at the first counting clock.
      - high
      - Arming after a low sample (logic); comparator inner nodes cleared by vtc_reset (circuit).
-     - wake bench at tt. Result on half clocks: 157 and 159 in the full frames of the 100 mV carrier, 64 with no field and 65 to 66 with the 10 mV carrier, wake set in 39.72 us and clear over 62 us (CI run, carrier at the slowest start). The comparators recover inside the precharge: release_high is 0 in the vtc bench at every corner and supply.
+     - wake bench at tt. Result on half clocks: 157 and 158 in the full frames of the 100 mV carrier, 64 with no field and 65 to 66 with the 10 mV carrier, wake set in 39.57 us and clear over 62 us (CI run, carrier at the slowest start). The comparators recover inside the precharge: release_high is 0 in the vtc bench at every corner and supply.
    * - C2
      - Two d_cosim instances of one image in a deck stop the second.
      - high
@@ -158,7 +158,7 @@ Review of the half-clock counter and the drawn blocks
      - On whole clocks a reference edge that moves across a clock edge cancels a signal step of 1.1 to 1.4 clocks, so a step is lost at the fast end by the luck of the clock phase.
      - high
      - The logic samples each done line on both clock edges and counts half clocks: 31.25 ns LSB, preset 64, threshold 96 on the benches.
-     - Rows count_steps and count_steps_mismatch, with the smallest count increment printed. Result: 64 steps at every corner and supply and in all 8 samples. The smallest increment is 1 LSB at ff_hot and 2.0 V and in samples 1 and 6 there, 2 LSB at ff_hot and 1.6 V and in the other samples, 3 at tt at both supplies and at ss_cold and 1.6 V, and 4 at ss_cold and 2.0 V (CI run, extracted VTC core). With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps with a smallest increment of 1 LSB (``make duty``, doc/records/duty_ff_hot.txt).
+     - Rows count_steps and count_steps_mismatch, with the smallest count increment printed. Result: 64 steps at every corner and supply and in all 8 samples. The smallest increment is 2 LSB at ff_hot at both supplies and in samples 3, 4, 5, 7 and 8 there, 1 LSB in samples 1, 2 and 6, 3 at tt at both supplies, and 4 at ss_cold at both supplies (CI run). With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps with a smallest increment of 1 LSB (``make duty``, doc/records/duty_ff_hot.txt).
    * - 14
      - With steps of ±2 a clamp on the present value wraps from 510 to 0 or from 1 to 511, and a done line stuck low runs the count to a false wake.
      - medium
@@ -196,12 +196,12 @@ Review of the built specification
      - The noise bench had no row, so CI never ran it.
      - low
      - Row noise_count: the front end's p-well noise from .noise times the delay gain measured in the same deck, over the LSB, at most 1 LSB rms.
-     - noise bench at every corner. Result: 0.24 LSB rms at tt (234 uV rms at a delay gain of 31.5 us/V), at most 0.28 LSB rms at ss_cold (CI run, detector and gain stage extracted, an estimate from .noise).
+     - noise bench at every corner. Result: 0.24 LSB rms at tt (234 uV rms at a delay gain of 31.5 us/V), at most 0.28 LSB rms at ss_cold (CI run, every block extracted, an estimate from .noise).
    * - C11
      - The model found its slowest carrier phase at 3.0 us, the transistors at 0.
      - medium
      - The model bench fits the detector's rise by least squares and its start-up after the supply ramp from a deck of its own, and the model's phase sweep is compared with the transistors'.
-     - ``make model-start`` (doc/records/model_start_tt.txt) against ``make start-sweep CORNER=tt``. Result: the cause was the detector's start-up, not its onset, and the model then matched the transistors' slowest phase (two attempts in doc/failures.md). With the detector's start-up boost the transistors' detector comes up faster than the settled law right after the ramp, and their first conversion reads low through the trip level, which the model does not carry, so the model now finds the slowest start at 12.5 us after the ramp with 37.78 us against the transistors' 10.6 us with 39.72 us (doc/failures.md, "First conversion after power-up reads low").
+     - ``make model-start`` (doc/records/model_start_tt.txt) against ``make start-sweep CORNER=tt``. Result: the cause was the detector's start-up, not its onset, and the model then matched the transistors' slowest phase (two attempts in doc/failures.md). With the detector's start-up boost the transistors' detector comes up faster than the settled law right after the ramp, and their first conversion reads low through the trip level, which the model does not carry, so the model now finds the slowest start at 12.5 us after the ramp with 37.78 us against the transistors' 10.75 us with 39.57 us (doc/failures.md, "First conversion after power-up reads low").
    * - C12
      - The 30-sample record at tt predated the ramp clamp and the drawn core.
      - low
@@ -229,7 +229,7 @@ Review of the signed-off circuit
      - A 100 mV carrier already present as the supply comes up set wake 57.5 us after it started at tt, because the followers' gate bias was charged by the 50 nA of ``ib_env`` alone, and the phase sweeps never started the carrier in frame 0.
      - high
      - A start-up boost in the detector (a ramp-coupled kick capacitor, an LVT follower that lifts ``ib_env`` and a device that clears the kick once the sinks conduct) and two gate resistor units a side instead of six. The wake deck runs a 10 us supply ramp and its carrier starts at the slowest start of a sweep that begins at the end of the ramp.
-     - Row det_settle (startup bench, at every corner at 0 and 70 C): the follower gates settle within 1 % in at most 13.1 us after the ramp (ss_cold, 0 C; detector extracted, ``signoff sim`` of the startup bench, and in the CI run). The wake deck with the carrier from the end of the ramp read 75 in frame 1 at tt and set wake in 50.32 us before the fix, and reads 123 and sets it in 30.32 us after it. ``make start-sweep`` at tt with every block extracted (27 starts from 0 to 50.8 us, doc/records/start_sweep_tt.txt): slowest start 10.75 us after the ramp, wake set in 39.57 us, which the wake deck uses. At ss_cold the slowest start found is 35 us (35.32 us) and at ff_hot 10.0 us (40.32 us) (doc/records/start_sweep_ss_cold.txt and start_sweep_ff_hot.txt, every block extracted). The first conversion after power-up still reads low through the trip level, not the detector (doc/failures.md, "First conversion after power-up reads low").
+     - Row det_settle (startup bench, at every corner at 0 and 70 C): the follower gates settle within 1 % in at most 14.7 us after the ramp (ss_cold, 0 C; CI run, every block extracted; 13.1 us with the bias schematic). The wake deck with the carrier from the end of the ramp read 75 in frame 1 at tt and set wake in 50.32 us before the fix, and reads 123 and sets it in 30.32 us after it. ``make start-sweep`` at tt with every block extracted (27 starts from 0 to 50.8 us, doc/records/start_sweep_tt.txt): slowest start 10.75 us after the ramp, wake set in 39.57 us, which the wake deck uses. At ss_cold the slowest start found is 35 us (35.32 us) and at ff_hot 10.0 us (40.32 us) (doc/records/start_sweep_ss_cold.txt and start_sweep_ff_hot.txt, every block extracted). The first conversion after power-up still reads low through the trip level, not the detector (doc/failures.md, "First conversion after power-up reads low").
    * - C15
      - The datasheet and design notes gave R_x as 2.11 MOhm and the unit as about 111 kOhm.
      - medium

@@ -21,7 +21,7 @@ The two channels start on the same edge. The signal p-well follows the gain stag
 
 ## Results
 
-The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)). Each figure is the worst over the corners, supplies and samples that its row names, from the CI run of `signoff run` on the six configurations in signoff/ on a clean clone of commit CI_COMMIT with an empty HOME, with the bench that made it. Every configuration ends SIGNOFF PASS, and `make test` closes "3 passed, 0 failed". Every analog block is its extracted layout (capacitance only) wherever a bench holds it, the nets between blocks carry estimated wire loads, and the logic runs as RTL in Icarus through d_cosim. Parts not built yet stand in [signoff/pending](signoff/pending).
+The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)). Each figure is the worst over the corners, supplies and samples that its row names, from the CI run of `signoff run` on the six configurations in signoff/ on a clean clone of commit cae5ac7 with an empty HOME, with the bench that made it. Every configuration ends SIGNOFF PASS, and `make test` closes "3 passed, 0 failed". Every analog block is its extracted layout (capacitance only) wherever a bench holds it, the nets between blocks carry estimated wire loads, and the logic runs as RTL in Icarus through d_cosim. Parts not built yet stand in [signoff/pending](signoff/pending).
 
 | Row | Limit | Worst figure | Where | Bench | From |
 |---|---|---|---|---|---|

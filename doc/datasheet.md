@@ -56,7 +56,7 @@ In test mode (`test_mode` high) the signal p-well takes the tester level from `t
 
 ## Results
 
-Every row of the specification, with its limit, its worst figure over the corners and supplies it names, where that figure was found, and what it comes from. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.6 V, 0 C) and ff_hot (ff devices, low R and C, 2.0 V, 70 C); the VTC rows run at 1.6 and 2.0 V at each. Every analog block is its extracted layout (capacitance only) in every bench, and the nets between blocks carry estimated wire loads. The logic runs as RTL in Icarus through d_cosim. The figures are those of the CI run of `signoff run` on the six configurations (signoff/hulwake.toml, vtc_core.toml, envdet_core.toml, gain_core.toml, bias_core.toml and tmux_core.toml) on a clean clone of commit CI_COMMIT, each of which ends SIGNOFF PASS.
+Every row of the specification, with its limit, its worst figure over the corners and supplies it names, where that figure was found, and what it comes from. The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high R and C, 1.6 V, 0 C) and ff_hot (ff devices, low R and C, 2.0 V, 70 C); the VTC rows run at 1.6 and 2.0 V at each. Every analog block is its extracted layout (capacitance only) in every bench, and the nets between blocks carry estimated wire loads. The logic runs as RTL in Icarus through d_cosim. The figures are those of the CI run of `signoff run` on the six configurations (signoff/hulwake.toml, vtc_core.toml, envdet_core.toml, gain_core.toml, bias_core.toml and tmux_core.toml) on a clean clone of commit cae5ac7, each of which ends SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Bench | From |
 |---|---|---|---|---|---|

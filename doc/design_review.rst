@@ -130,7 +130,7 @@ Review of the first circuits
      - The channel offset was 5.7 counts over 30 samples at tt.
      - high
      - Size the offset-setting devices for 3 counts.
-     - VTC, detector followers, sink mirror and gain pair resized, and on half clocks the followers once more to W40 L1. Whole path over 30 samples at tt (``make wake-mismatch``, doc/records/wake_mismatch_tt.txt, VTC core, detector and gain stage extracted, bias and multiplexer schematic): zero field 62.8 ± 4.9 LSB (6.74 sigma under 96), 10 mV 64.2 ± 4.8 LSB (6.56 sigma under 96), 100 mV 157.0 ± 9.6 LSB (6.39 sigma over 96).
+     - VTC, detector followers, sink mirror and gain pair resized, and on half clocks the followers once more to W40 L1. Whole path over 30 samples at tt (``make wake-mismatch``, doc/records/wake_mismatch_tt.txt, every block extracted): zero field 65.9 ± 5.1 LSB (5.97 sigma under 96), 10 mV 67.2 ± 5.1 LSB (5.70 sigma under 96), 100 mV 159.2 ± 8.9 LSB (7.14 sigma over 96).
    * - C7
      - The logic rail followed a parameter that a supply sweep did not move.
      - low
@@ -206,7 +206,7 @@ Review of the built specification
      - The 30-sample record at tt predated the ramp clamp and the drawn core.
      - low
      - Remake it on the present circuit, in LSB, with the distance of each case from 96 in standard deviations.
-     - ``make wake-mismatch`` (doc/records/wake_mismatch_tt.txt, tb/wake_mismatch.py). Result: first remade, the 10 mV case lay 4.92 sigma under 96; with the followers at W40 L1 it lay 5.70 sigma under (doc/failures.md, "Wake margin under 5 sigma on half clocks"). Remade with the detector and the gain stage drawn: zero field 6.74 sigma under, 10 mV 6.56 sigma under and 100 mV 6.39 sigma over, so the drawn front end's offset is no worse than the schematic's (zero-field sigma 4.9 against 5.1 LSB).
+     - ``make wake-mismatch`` (doc/records/wake_mismatch_tt.txt, tb/wake_mismatch.py). Result: first remade, the 10 mV case lay 4.92 sigma under 96; with the followers at W40 L1 it lay 5.70 sigma under (doc/failures.md, "Wake margin under 5 sigma on half clocks"). Remade with the detector and the gain stage drawn: zero field 6.74 sigma under, 10 mV 6.56 sigma under and 100 mV 6.39 sigma over, so the drawn front end's offset is no worse than the schematic's (zero-field sigma 4.9 against 5.1 LSB). Remade with every block drawn: zero field 5.97 sigma under, 10 mV 5.70 sigma under and 100 mV 7.14 sigma over (zero-field sigma 5.1 LSB).
    * - C13
      - The trip level follows vdda while each ramp holds its charge, so a supply step between the two edges moves that frame's count.
      - medium

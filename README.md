@@ -62,7 +62,7 @@ Counted on whole clocks, a reference edge that crossed a clock edge cancelled a 
 Every analog block is drawn: the VTC core (layout/vtc.tcl, 159.1 × 128.4 um), the envelope detector (layout/envdet.tcl, 157.7 × 94.2 um), the gain stage (layout/gain.tcl, 49.4 × 90.3 um), the bias block (layout/bias.tcl, 101.4 × 95.6 um) and the test multiplexer (layout/tmux.tcl, 11.2 × 17.6 um). Each is clean in Magic's and KLayout's DRC, matches its schematic in netgen and has its own configuration (`signoff run signoff/vtc_core.toml`, `envdet_core.toml`, `gain_core.toml`, `bias_core.toml`, `tmux_core.toml`). The records outside CI are in doc/records, each made by the make target that its first line names, which also says which blocks were extracted. The start sweeps and the bias mismatch record have every block extracted, and the others the VTC core, the detector and the gain stage, with the bias block and the multiplexer as schematics:
 
 - The carrier start sweep from the end of the 10 us supply ramp finds the slowest start at tt 10.75 us after the ramp, just after the last start that frame 1 still reads, with wake set in 39.57 us, which the wake bench uses. At ss_cold the slowest start is 35 us (35.32 us) and at ff_hot 10.0 us (40.32 us), every block extracted (`make start-sweep`). The first conversion after power-up reads low through the trip level (doc/failures.md).
-- Over 30 mismatch samples at tt the zero-field count is 62.8 ± 4.9 LSB, the 10 mV count 64.2 ± 4.8 LSB and the 100 mV count 157.0 ± 9.6 LSB, 6.74, 6.56 and 6.39 standard deviations from the threshold of 96 (`make wake-mismatch`).
+- Over 30 mismatch samples at tt the zero-field count is 65.9 ± 5.1 LSB, the 10 mV count 67.2 ± 5.1 LSB and the 100 mV count 159.2 ± 8.9 LSB, 5.97, 5.70 and 7.14 standard deviations from the threshold of 96 (`make wake-mismatch`, every block extracted).
 - Over 30 mismatch samples at tt and 1.8 V the signal channel's zero-input delay is 13.75 ± 0.32 us with the drawn bias and 13.72 ± 0.57 us with the bias schematic, the VTC core extracted in both (`make bias-mismatch`).
 - With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps, with a smallest increment of 1 LSB (`make duty`).
 - A supply step between the two edges of a frame moves that frame's count by 0.36 to 0.58 LSB per mV at tt (`make supply-step`).

@@ -114,7 +114,7 @@ The count that the real-number model reads after four frames at each amplitude, 
 
 ![Analog supply current against supply](supply_current.png)
 
-The analog current averaged over the whole wake bench (carrier on and off), at tt over 0, 27 and 70 C and at ss_cold and ff_hot at their own temperatures, each at 1.6, 1.8 and 2.0 V (`make supply-table`, doc/records/supply.txt, VTC core, detector and gain stage extracted, bias and multiplexer schematic). It is 1.45 uA at tt, 1.8 V and 27 C. It rises by about 7 % from 1.6 to 2.0 V and by about 20 % from 0 to 70 C, because the bias currents are PTAT, and it is at most 1.94 uA (ff_hot, 2.0 V) against the limit of 5 uA.
+The analog current averaged over the whole wake bench (carrier on and off), at tt over 0, 27 and 70 C and at ss_cold and ff_hot at their own temperatures, each at 1.6, 1.8 and 2.0 V (`make supply-table`, doc/records/supply.txt, every block extracted). It is 1.45 uA at tt, 1.8 V and 27 C. It rises by about 7 % from 1.6 to 2.0 V and by about 20 % from 0 to 70 C, because the bias currents are PTAT, and it is at most 1.94 uA (ff_hot, 2.0 V) against the limit of 5 uA.
 
 ## Noise
 
@@ -122,7 +122,7 @@ ngspice has no periodic noise analysis, so the noise of the clocked path is an e
 
 ## Channel offset
 
-Over 30 mismatch samples at tt the zero-field count is 62.8 ± 4.9 LSB, the 10 mV count 64.2 ± 4.8 LSB and the 100 mV count 157.0 ± 9.6 LSB, so the threshold of 96 sits 6.74, 6.56 and 6.39 standard deviations from them (`make wake-mismatch`, doc/records/wake_mismatch_tt.txt, VTC core, detector and gain stage extracted, bias and multiplexer schematic). On the schematic front end the same run gave 64.9 ± 5.1, 67.3 ± 5.0 and 168.6 ± 10.5 LSB, so the drawn front end's offset is no larger. The 100 mV count is lower by about 11 LSB, mostly because the detector's gate resistors are now a third of their former value and its 100 mV difference is 35.7 mV against 39.9 mV at tt (wake bench, CI run). The detector followers (W40 L1 in two units) give most of the front end's share.
+Over 30 mismatch samples at tt the zero-field count is 65.9 ± 5.1 LSB, the 10 mV count 67.2 ± 5.1 LSB and the 100 mV count 159.2 ± 8.9 LSB, so the threshold of 96 sits 5.97, 5.70 and 7.14 standard deviations from them (`make wake-mismatch`, doc/records/wake_mismatch_tt.txt, every block extracted). With the bias and the multiplexer still schematics the same run gave 62.8 ± 4.9, 64.2 ± 4.8 and 157.0 ± 9.6 LSB, and on the schematic front end 64.9 ± 5.1, 67.3 ± 5.0 and 168.6 ± 10.5 LSB. The spreads agree within the sampling error of 30 samples, and the means move by up to 3 LSB between the runs because each draws different values for every device once the netlist changes. The 100 mV count is lower by about 11 LSB, mostly because the detector's gate resistors are now a third of their former value and its 100 mV difference is 35.7 mV against 39.9 mV at tt (wake bench, CI run). The detector followers (W40 L1 in two units) give most of the front end's share.
 
 ## Supply sensitivity
 

@@ -158,7 +158,7 @@ Review of the half-clock counter and the drawn blocks
      - On whole clocks a reference edge that moves across a clock edge cancels a signal step of 1.1 to 1.4 clocks, so a step is lost at the fast end by the luck of the clock phase.
      - high
      - The logic samples each done line on both clock edges and counts half clocks: 31.25 ns LSB, preset 64, threshold 96 on the benches.
-     - Rows count_steps and count_steps_mismatch, with the smallest count increment printed. Result: 64 steps at every corner and supply and in all 8 samples. The smallest increment is 2 LSB at ff_hot at both supplies and in samples 3, 4, 5, 7 and 8 there, 1 LSB in samples 1, 2 and 6, 3 at tt at both supplies, and 4 at ss_cold at both supplies (CI run). With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps with a smallest increment of 1 LSB (``make duty``, doc/records/duty_ff_hot.txt).
+     - Rows count_steps and count_steps_mismatch, with the smallest count increment printed. Result: 64 steps at every corner and supply and in all 8 samples. The smallest increment is 2 LSB at ff_hot at both supplies and in samples 3, 4, 5, 7 and 8 there, 1 LSB in samples 1, 2 and 6, 3 at tt at both supplies, and 4 at ss_cold at both supplies (CI run). With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps with a smallest increment of 2 LSB (``make duty``, doc/records/duty_ff_hot.txt, every block extracted).
    * - 14
      - With steps of ±2 a clamp on the present value wraps from 510 to 0 or from 1 to 511, and a done line stuck low runs the count to a false wake.
      - medium
@@ -211,7 +211,7 @@ Review of the built specification
      - The trip level follows vdda while each ramp holds its charge, so a supply step between the two edges moves that frame's count.
      - medium
      - Measured and stated in the datasheet; referencing the trip to the ramp's own start is later work.
-     - ``make supply-step`` at tt (tb/supply_step.sp, doc/records/supply_step_tt.txt, 100 mV carrier, VTC core, detector and gain stage extracted, bias and multiplexer schematic). Result: −0.45 and −0.50 LSB/mV for steps of +20 and −20 mV, −0.36 and −0.58 LSB/mV for +50 and −50 mV.
+     - ``make supply-step`` at tt (tb/supply_step.sp, doc/records/supply_step_tt.txt, 100 mV carrier, every block extracted). Result: −0.33 and −0.45 LSB/mV for steps of +20 and −20 mV, −0.32 and −0.53 LSB/mV for +50 and −50 mV (−0.45, −0.50, −0.36 and −0.58 with the bias schematic).
 
 Review of the signed-off circuit
 --------------------------------
@@ -264,7 +264,7 @@ These findings belong to changes that are not built yet: the timing capacitors o
      - With the timing capacitors alone on vdda, the trip node keeps half its capacitance on ``vssa``, so a step before the reference edge still moves the count by about 0.4 LSB/mV.
      - high
      - Trip capacitor and hold capacitors on vdda, trip node raised to about 2 pF to vdda.
-     - Not built. The present circuit's figure is −0.38 to −0.64 LSB/mV at tt (doc/records/supply_step_tt.txt).
+     - Not built. The present circuit's figure is −0.32 to −0.53 LSB/mV at tt (doc/records/supply_step_tt.txt, every block extracted).
    * - 18
      - A supply row judged on the quantised count passes or fails by clock phase.
      - medium

@@ -50,7 +50,7 @@ The carrier at the tuned coil is rectified by a MOS envelope detector, amplified
 
 A frame is 320 clocks (20 us). `vtc_reset` is high for the first 8 clocks (0.5 us), which precharges both timing capacitors and clears the comparators. When it falls both ramps start. Each channel's done line rises when its ramp crosses `vtrip`. Each done line is sampled on both clock edges by two synchronisers of two flops each, and the falling-edge copy is retimed on the rising edge. A channel is armed only after its done line has been seen low in a sample used from clock 11, and its edge is the next high sample of either copy. Once both channels have armed, the counter, preset to 64, adds one LSB for each half-clock sample in which only the signal edge has been seen and takes one off for each in which only the reference edge has been seen, so it moves by 0, ±1 or ±2 a clock and saturates at 0 and 511. At the end of the frame the count is published with a `valid` strobe and `wake` is set when the count is at or over the threshold. A frame in which either channel has not fired by clock 319 publishes the preset, so a done line stuck high or low reads as no field. A zero field reads 64. The threshold is written as 64 plus the wanted field count in LSB, and the benches use 96.
 
-The clock's duty sets the two half-clock LSBs, 28 to 34 ns from 45 to 55 % duty. The benches run a 50 % clock with 2 ns edges. At 45 % and 55 % the vtc bench at ff_hot and 2.0 V, where the steps are smallest, still reads 64 count steps, with a smallest count increment of 1 LSB (`make duty`, doc/records/duty_ff_hot.txt, VTC core, detector and gain stage extracted, bias and multiplexer schematic).
+The clock's duty sets the two half-clock LSBs, 28 to 34 ns from 45 to 55 % duty. The benches run a 50 % clock with 2 ns edges. At 45 % and 55 % the vtc bench at ff_hot and 2.0 V, where the steps are smallest, still reads 64 count steps, with a smallest count increment of 2 LSB (`make duty`, doc/records/duty_ff_hot.txt, every block extracted).
 
 In test mode (`test_mode` high) the signal p-well takes the tester level from `test_in` and the reference p-well is grounded, so the VTC can be characterised from the pad. A change of `test_mode` clears `wake`, and the two frames after it publish nothing.
 
@@ -126,7 +126,7 @@ Over 30 mismatch samples at tt the zero-field count is 65.9 ± 5.1 LSB, the 10 m
 
 ## Supply sensitivity
 
-The trip level follows vdda while each ramp holds its own charge, so a supply step that falls between the two channels' edges moves that frame's count. With a 100 mV carrier at tt, steps of +20 and −20 mV placed 8.5 us after the release, between the signal edge at 8.2 us and the reference edge at 10.6 to 12.0 us, move the count by −0.45 and −0.50 LSB/mV, and steps of +50 and −50 mV by −0.36 and −0.58 LSB/mV (`make supply-step`, tb/supply_step.sp, doc/records/supply_step_tt.txt, VTC core, detector and gain stage extracted, bias and multiplexer schematic). A supply that moves by 1 mV inside a conversion therefore moves that count by about half an LSB. A steady supply change does not move the count: the frame after each step, converting entirely at the new supply, reads 159 as the frames before it do. Referencing the timing path to vdda would remove this, and is later work.
+The trip level follows vdda while each ramp holds its own charge, so a supply step that falls between the two channels' edges moves that frame's count. With a 100 mV carrier at tt, steps of +20 and −20 mV placed 8.5 us after the release, between the signal edge at 8.2 us and the reference edge at 10.7 to 11.9 us, move the count by −0.33 and −0.45 LSB/mV, and steps of +50 and −50 mV by −0.32 and −0.53 LSB/mV (`make supply-step`, tb/supply_step.sp, doc/records/supply_step_tt.txt, every block extracted). A supply that moves by 1 mV inside a conversion therefore moves that count by about half an LSB. A steady supply change does not move the count: the frame after each step, converting entirely at the new supply, reads 158 to 160 as the frames before it do. Referencing the timing path to vdda would remove this, and is later work.
 
 ## Layout
 

@@ -66,7 +66,7 @@ Every analog block is drawn: the VTC core (layout/vtc.tcl, 159.1 × 128.4 um), t
 - Over 30 mismatch samples at tt and 1.8 V the signal channel's zero-input delay is 13.75 ± 0.32 us with the drawn bias and 13.72 ± 0.57 us with the bias schematic, the VTC core extracted in both (`make bias-mismatch`).
 - With the clock at 45 % and 55 % duty the vtc bench at ff_hot and 2.0 V reads 64 steps, with a smallest increment of 2 LSB (`make duty`, every block extracted).
 - A supply step between the two edges of a frame moves that frame's count by 0.32 to 0.53 LSB per mV at tt (`make supply-step`, every block extracted).
-- At the crossings of the ranges (ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, ff devices with high R and C) every figure is met, with the detector's gate bias settled within 6.65 us of the ramp, 64 count steps and a longest delay of 17.49 us (`make crossings`).
+- At the crossings of the ranges (ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, ff devices with high R and C) every figure is met, with the detector's gate bias settled within 6.58 us of the ramp, 64 count steps and a longest delay of 17.48 us (`make crossings`, every block extracted).
 - The model gives the count against carrier amplitude (wake from 53.2 mV), the full linearity (64 steps, DNL 0.18 LSB, no missing code over 4097 levels) and the carrier start sweep, in which it finds the slowest start later than the transistors, because it does not carry the first conversion's low reading (`make model-records`, parameters fitted at tt).
 
 ## Tools

@@ -96,7 +96,7 @@ The largest count of the vtc bench is 385, in test mode at 250 mV and ss_cold an
 
 The wake bench runs a 10 us supply ramp, and its 100 mV carrier starts 10.75 us after the ramp ends, the slowest start that the start sweep finds at tt: frame 1 still reads a carrier that starts 10.7 us after the ramp and no longer one that starts 10.75 us after it (`make start-sweep`, doc/records/start_sweep_tt.txt, every block extracted). A carrier from the end of the ramp sets wake in 30.32 us. At ss_cold the slowest start found is 35 us after the ramp, in settled frames, with 35.32 us, and at ff_hot 10.0 us, with 40.32 us (doc/records/start_sweep_ss_cold.txt and start_sweep_ff_hot.txt, every block extracted). The first conversion after power-up reads low, because the comparators' trip hold capacitors pull the trip level down as frame 1 starts (doc/failures.md), and that sets these slowest starts. The model, which does not carry it, finds the slowest start at 12.5 us with 37.78 us, and 37.75 us in settled frames (doc/records/model_start_tt.txt).
 
-The benches were also run once at the crossings of the ranges: ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, and ff devices with high R and C (`make crossings`, doc/records/crossings.txt, VTC core, detector and gain stage extracted, bias and multiplexer schematic, half clocks). Every row's figure is met there: the reference settles within 5.26 us and the detector's gate bias within 6.65 us of the ramp, the supply stays at or under 1.80 uA, wake sets in 39.72 us at most and stays clear over 62 us, the count steps read 64 with a smallest increment of 2 LSB or more, and the longest delay is 17.49 us (ff devices with high R and C).
+The benches were also run once at the crossings of the ranges: ss devices at 2.0 V and 0 C, ff devices at 1.6 V and 70 C, ss devices with low R and C, and ff devices with high R and C (`make crossings`, doc/records/crossings.txt, every block extracted, half clocks). Every row's figure is met there: the reference settles within 5.27 us and the detector's gate bias within 6.58 us of the ramp, the supply stays at or under 1.80 uA, wake sets in 39.57 us at most and stays clear over 62 us, the count steps read 64 with a smallest increment of 2 LSB or more, and the longest delay is 17.48 us (ff devices with high R and C).
 
 ## VTC delay against input
 

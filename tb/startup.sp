@@ -41,9 +41,7 @@ cw_vtrip vtrip 0 25f
 * START-UP BRANCH REPLICA
 * Device currents inside the drawn bias can't be probed, so a copy of the start-up load
 * and of the injector sees its device's terminal voltages through unity buffers, and a
-* 0 V source reads each copy's drain current. It is read at the operating point, at full
-* supply: in the transient of the drawn bias the copies read up to 12 nA where the
-* operating point and the schematic's own devices give 2.5 nA.
+* 0 V source reads each copy's drain current, at the operating point at full supply.
 Eload_gate load_gate 0 xbias.pbias 0 1
 Eload_drain load_drain 0 xbias.startup_gate 0 1
 Vload load_drain load_sense 0

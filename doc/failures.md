@@ -122,7 +122,7 @@ Each failure met in simulation, with its cause and its fix. Figures name the run
 
 - Seen: with the bias drawn, every run of the startup bench ended in ngspice errors ("iref_ramp equals what?"), so bias_settle gave no value at any corner (`signoff run signoff/bias_core.toml`).
 - Cause: the bench read the reference and the start-up branch from device currents inside the bias (`@m.xbias.xmvtc1...[id]`), and the extracted netlist names its devices by number.
-- Fix: a 0 V source in the `ib_vtc` lead reads the reference, and copies of the start-up load and injector outside the block, driven through unity buffers from the drawn devices' own nets (`pbias`, `startup_gate`, `nbias`), read the start-up branch. The copies are read at the operating point, because in the transient of the drawn bias they read 9 to 12 nA where the operating point gives 2.5 nA with the same node voltages within 2 uV, while on the schematic the copies and the devices agree within 0.02 nA (tt, 0 C, decks run outside the project and not committed).
+- Fix: a 0 V source in the `ib_vtc` lead reads the reference, and copies of the start-up load and injector outside the block, driven through unity buffers from the drawn devices' own nets (`pbias`, `startup_gate`, `nbias`), read the start-up branch. The copies are read at the operating point. Under the trapezoidal rule they read 9 to 12 nA in the transient of the drawn bias where the operating point gives 2.5 nA with the same node voltages within 2 uV, while on the schematic the copies and the devices agree within 0.02 nA (tt, 0 C, decks run outside the project and not committed). That was the ringing of the next item: with Gear's method the copies read 2.52 nA in the transient too, the operating point's figure (tt, 0 C, every block extracted).
 - Seen next: with the 0 V source in the `ib_vtc` lead, the run from zero current settled at exactly 10 us at four of six corners, and ref_settle read 10 us against 4.75 us before (CI run of 2d63203).
 - Cause: the trapezoidal rule rang in the sensed current at the supply source's breakpoint at 10 us, about 2 nA in 107 nA, outside the 1 % band for one step.
 - Fix: the startup deck integrates with Gear's method. ref_settle then reads at most 6.20 us (ss_cold, 0 C) and the run from zero current 4.1 to 5.8 us (`signoff sim signoff/hulwake.toml startup`, every block extracted).

@@ -156,7 +156,7 @@ The bias resistor's order and why it tracks are in the design notes ("Bias resis
 
 Over 30 mismatch samples at tt and 1.8 V the signal channel's zero-input delay is 13.75 ± 0.32 us with the drawn bias and 13.72 ± 0.57 us with the bias schematic, and the trip level 1425 ± 16.8 mV and 1432 ± 20.1 mV (`make bias-mismatch`, doc/records/bias_mismatch_tt.txt, core bench with the VTC core extracted in both). Each run draws the core's own mismatch as well, and the two runs draw different values for every device, so the figures compare spreads, not samples. A 30-sample sigma carries about 13 % of sampling error, so the factor of 1.8 between the two delay spreads is more than sampling explains, and we have not found its cause. The drawn bias is not worse than its schematic.
 
-The multiplexer draws 12 to 20 pA in normal operation and at most 21.6 nA in test mode (ff_hot, the select inverter's PMOS off with the full supply across it), and the p-wells follow their sources within 134 uV in normal operation and 0.2 uV in test mode (block bench, tb/tmux_block.sp, extracted; the normal-mode error is the 18 pA junction stand-in through the gain stage's 5.7 MOhm load string).
+The multiplexer draws 12 to 20 pA in normal operation and at most 21.6 nA in test mode (ff_hot, the select inverter's PMOS off with the full supply across it), and the p-wells follow their sources within 134 uV in normal operation and 0.2 uV in test mode (block bench, tb/tmux_block.sp, extracted, CI run of cae5ac7; the normal-mode error is the 18 pA junction stand-in through the gain stage's 5.7 MOhm load string).
 
 ![Drawn test multiplexer](tmux_core.png)
 

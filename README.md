@@ -31,8 +31,8 @@ The results follow the datasheet's table ([doc/datasheet.md](doc/datasheet.md)).
 | VTC longest delay | at most 18 us | 16.99 us | ss_cold, 1.6 V | vtc | extracted |
 | VTC deviation from the best-fit line | at most 8 % (stretch 4 %) | 2.92 % | ss_cold, 1.6 V | vtc | extracted |
 | Untrimmed DNL | at most 0.8 LSB | 0.20 LSB | ss_cold, 1.6 V | vtc | extracted |
-| Count steps over the 250 mV span | at least 64 | 64, smallest increment 1 LSB | every corner and supply (increment at ff_hot, 2.0 V) | vtc | extracted |
-| Count steps over 8 mismatch samples | at least 64 | 64, smallest increment 1 LSB | ff_hot, 2.0 V, every sample (increment in samples 1, 7 and 8) | vtc | extracted |
+| Count steps over the 250 mV span | at least 64 | 64, smallest increment 2 LSB | every corner and supply (increment at ff_hot) | vtc | extracted |
+| Count steps over 8 mismatch samples | at least 64 | 64, smallest increment 1 LSB | ff_hot, 2.0 V, every sample (increment in samples 1, 2 and 6) | vtc | extracted |
 | Wake set, 100 mV peak, tt | at most 50 us | 39.57 us | tt, slowest carrier start | wake | extracted |
 | Wake clear, 10 mV peak, tt | clear over at least 60 us | 62 us | tt | wake | extracted |
 | Wake set, every corner | at most 50 us | 39.57 us | tt and ff_hot (19.57 us at ss_cold, read in the carrier's first frame) | wake | extracted |

@@ -118,7 +118,7 @@ The analog current averaged over the whole wake bench (carrier on and off), at t
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise of the clocked path is an estimate. A `.noise` analysis of the front end at rest, with the ramps held in their precharge, gives 234 uV rms at tt at the p-well inputs, differential, from 10 Hz to 100 MHz. The same deck measures the signal channel's delay gain about the zero-field p-well level, 31.5 us/V at tt, and the product is a count noise of 0.24 LSB rms at tt and at most 0.28 LSB rms at ss_cold (project row noise_count, at most 1 LSB rms, CI run, detector and gain stage extracted). Before the detector's gate resistors were cut to a third, the same figure was 266 uV at tt. The 0.24 and 0.28 LSB figures are the front end's share only: the deck holds the ramps in their precharge, so the timing currents' own noise is not in them, nor in row noise_count. That noise is estimated here by hand and is of the same order. The kT/C noise of a 3.7 pF timing capacitor is 33 uV, 1.2 ns on a ramp of about 27 mV/us at tt. That ramp means a discharge current of about 100 nA (3.7 pF times 27 mV/us), whose shot noise integrated on the capacitor, sqrt(q·I·T)/C, is 108 uV over a 10 us ramp and 128 uV over 14 us, 4.0 to 4.7 ns. Each channel has its own starving and weak units, so the two channels' shot noise adds in the count: 5.7 to 6.7 ns rms, 0.18 to 0.21 LSB (one LSB is 31.25 ns). This counts shot noise alone; the mirror's other noise sources are not in it, and no run checks it.
+ngspice has no periodic noise analysis, so the noise of the clocked path is an estimate. A `.noise` analysis of the front end at rest, with the ramps held in their precharge, gives 234 uV rms at tt at the p-well inputs, differential, from 10 Hz to 100 MHz. The same deck measures the signal channel's delay gain about the zero-field p-well level, 31.5 us/V at tt, and the product is a count noise of 0.24 LSB rms at tt and at most 0.28 LSB rms at ss_cold (project row noise_count, at most 1 LSB rms, CI run, every block extracted). Before the detector's gate resistors were cut to a third, the same figure was 266 uV at tt. The 0.24 and 0.28 LSB figures are the front end's share only: the deck holds the ramps in their precharge, so the timing currents' own noise is not in them, nor in row noise_count. That noise is estimated here by hand and is of the same order. The kT/C noise of a 3.7 pF timing capacitor is 33 uV, 1.2 ns on a ramp of about 27 mV/us at tt. That ramp means a discharge current of about 100 nA (3.7 pF times 27 mV/us), whose shot noise integrated on the capacitor, sqrt(q·I·T)/C, is 108 uV over a 10 us ramp and 128 uV over 14 us, 4.0 to 4.7 ns. Each channel has its own starving and weak units, so the two channels' shot noise adds in the count: 5.7 to 6.7 ns rms, 0.18 to 0.21 LSB (one LSB is 31.25 ns). This counts shot noise alone; the mirror's other noise sources are not in it, and no run checks it.
 
 ## Channel offset
 
